@@ -6,4 +6,4 @@
 
 xcore vdd 0 inp inn vref out swn swc cal eq strobe mux1 mux2
 + t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_7 t1_8
-+ t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t2_7 t2_8 cmp mascal_core
++ t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t2_7 t2_8 cmp a1n a1n a2n a2n mascal_core

@@ -1,25 +1,14 @@
 MASCAL loop gain of A1 and A2 in place
+.include ../spice/mascal_core.spice
 .include fixture.spice
 .include controls.spice
 
-* The core as in mascal_core, with a Middlebrook probe (a series voltage and a
-* shunt current injection) between each feedback switch and its op-amp's
-* inverting input
-xbias vdd 0 ib1 ib2 ibd1 ibd2 mascal_bias
-xa1 vdd 0 inn a1y o1 ib1 cal eq ta1 tb1 pa1 pb1 mascal_opamp
-xdac1 vdd 0 ibd1 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_7 t1_8 ta1 tb1 mascal_trimdac
-xa2 vdd 0 inp a2y out ib2 cal eq ta2 tb2 pa2 pb2 mascal_opamp
-xdac2 vdd 0 ibd2 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t2_7 t2_8 ta2 tb2 mascal_trimdac
-xrnet vref n1 o1 n2 out 0 mascal_rnet
-xs1n vdd 0 n1 a1n swn mascal_tgate
-xs1c vdd 0 inn a1n swc mascal_tgate
-xs2n vdd 0 n2 a2n swn mascal_tgate
-xs2c vdd 0 inp a2n swc mascal_tgate
-xm1p vdd 0 pa1 lp mux1 mascal_tgate
-xm1n vdd 0 pb1 ln mux1 mascal_tgate
-xm2p vdd 0 pa2 lp mux2 mascal_tgate
-xm2n vdd 0 pb2 ln mux2 mascal_tgate
-xlatch vdd 0 strobe lp ln cmp mascal_latch
+* The core itself, with each loop opened between its feedback switches and its
+* op-amp's inverting input for a Middlebrook probe (a series voltage and a shunt
+* current injection)
+xcore vdd 0 inp inn vref out swn swc cal eq strobe mux1 mux2
++ t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t1_6 t1_7 t1_8
++ t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t2_7 t2_8 cmp a1n a1y a2n a2y mascal_core
 
 * Probes
 vprobe1 a1n a1y dc 0 ac 0
@@ -61,5 +50,11 @@ meas ac phase_a2 find loop_phase at=ugf_a2
 let pm_a2_deg = 180 + phase_a2
 let ugf_a2_mhz = ugf_a2/1e6
 print pm_a2_deg ugf_a2_mhz
+alter iprobe2 acmag=0
+
+* Closed-loop gain with the probes at rest, to compare with the ac bench
+alter vd acmag=1
+ac dec 10 100 10k
+meas ac closed_gain_db find vdb(out) at=1k
 .endc
 .end
