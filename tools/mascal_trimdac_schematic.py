@@ -98,8 +98,6 @@ def build():
     sheet.text("MBYP 0.5/0.15: shorts the filter from power-up until the timer runs out;\n"
                "on, V_GS = the units' V_SG (>= 1.1 V), a few kohm against 1/gm_ref ~100 kohm;\n"
                "off, V_GS = -V(line). Narrow: its drain junction leaks into the line.", -1500, -440)
-    sheet.capacitor("Cwire_line", "0.3p", -300, -50, "line", "VDD")
-    sheet.text("wire-load estimate:\ngate line across\nthe 32 units", -380, 0)
 
     # Unit current sources
     sheet.text("Units: 4/20 standard Vt, 162 nA each (0.8 uA/sq, gm/Id ~10 /V).\n"
