@@ -2,9 +2,14 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/mascal.toml
+CORE := signoff/mascal_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := mascal_opamp mascal_trimdac mascal_bias mascal_latch mascal_tgate mascal_rnet
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 JOBS ?= $(shell nproc)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+EXTRACTED := $(DRAWN:%=build/pex/%.spice)
 
 # Corner selection: a named corner, or a process with VDD and TEMP moved onto it
 CORNER ?= tt
@@ -18,7 +23,7 @@ corner_name = $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNER
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) -j $(JOBS) --corner $(corner_name) $(at_args)
 
-.PHONY: all netlist rtl tran noise ac cmrr stab cal startup mc test signoff clean
+.PHONY: all netlist rtl layout extracted drc lvs pex tran noise ac cmrr stab cal startup mc test signoff clean
 
 all: netlist rtl
 
@@ -30,6 +35,29 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# Drawn cells from their Magic scripts
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout && rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout/$*.tcl wrote no GDS; see build/layout/$*.log"; exit 1; }
+
+# Merged hierarchical extraction, flattened into the netlists that sign-off simulates
+extracted: $(EXTRACTED)
+
+build/pex/%.spice: build/layout/%.gds build/netlist/%.spice tools/pex.tcl tools/pex_netlist.py
+	@mkdir -p build/pex && rm -f build/pex/$*.magic.spice
+	$(MAGIC) tools/pex.tcl $* > build/pex/$*.log 2>&1 < /dev/null
+	python3 tools/pex_netlist.py build/pex/$*.magic.spice $@ --cell $* --schematic build/netlist/$*.spice
+
+# Sign-off's checks of the drawn cells
+drc lvs: layout netlist
+	signoff run $(CORE) --only $@ -j $(JOBS)
+
+pex: extracted
+	signoff run $(CORE) --only pex -j $(JOBS)
 
 # Calibration logic for d_cosim
 rtl: build/rtl/mascal_fsm.vvp
@@ -46,19 +74,19 @@ rtl-test: rtl/mascal_fsm.sv rtl/tb_mascal_fsm.sv
 	vvp -n build/rtl/tb_mascal_fsm.vvp
 
 # Benches at one corner
-tran cal noise ac cmrr stab startup: netlist rtl
+tran cal noise ac cmrr stab startup: netlist rtl layout extracted
 	$(call sim,$@)
 
-mc: netlist rtl
+mc: netlist rtl layout extracted
 	signoff sim $(CONFIG) cal -j $(JOBS) --corner $(corner_name) --samples 8
 	signoff sim $(CONFIG) cmrr -j $(JOBS) --corner tt --samples 8
 
-# The project's test command
-test: netlist rtl rtl-test
+# The project's test command: every configuration, on the drawn cells' extracted netlists
+test: netlist rtl rtl-test layout extracted
 	python3 -m pytest -q tests
-	signoff run $(CONFIG) -j $(JOBS)
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
-signoff: netlist rtl
+signoff: netlist rtl layout extracted
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:

@@ -223,7 +223,7 @@ foreach net [lsort -dictionary [array names held]] {
     set x [expr {$x - 0.9}]
 }
 
-# Tracks, with the ports on the left edge and the inner nets that benches probe
+# Tracks, with the ports labelled on the left edge and each inner net once, for probes
 set edge [expr {$x - 0.5}]
 set ports {VDD rail VSS outputs IREF units TA sources TB sources
     D0 inputs D1 inputs D2 inputs D3 inputs D4 inputs D5 inputs D6 inputs D7 inputs D8 inputs}
@@ -232,11 +232,16 @@ foreach key [array names lo] {
     set y $track($key)
     rect m2 [expr {$lo($key) - 0.16}] [expr {$y - 0.16}] [expr {$hi($key) + 0.16}] [expr {$y + 0.16}]
 }
-foreach {net channel} [concat $ports line gates] {
-    set x [expr {$net eq "line" ? $lo(gates,line) + 1 : $edge}]
-    set y $track($channel,$net)
+proc tag {net x y} {
     box [um $x] [um [expr {$y - 0.14}]] [um [expr {$x + 0.3}]] [um [expr {$y + 0.14}]]
     label $net c m2
+}
+foreach {net channel} $ports { tag $net $edge $track($channel,$net) }
+foreach key [lsort [array names lo]] {
+    lassign [split $key ,] channel net
+    if {[dict exists $ports $net] || [info exists tagged($net)]} continue
+    set tagged($net) 1
+    tag $net [expr {($lo($key) + $hi($key)) / 2}] $track($key)
 }
 
 # Write the GDS

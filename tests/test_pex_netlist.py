@@ -1,0 +1,61 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def run(source, output, schematic=CASES / "pex_schematic.spice"):
+    return subprocess.run([sys.executable, str(ROOT / "tools/pex_netlist.py"), str(source), str(output),
+                           "--cell", "cell", "--schematic", str(schematic)], capture_output=True, text=True)
+
+
+def devices(path):
+    return {line.split()[0]: line.split() for line in path.read_text().splitlines() if line.startswith("X")}
+
+
+@pytest.fixture
+def flat(tmp_path):
+    output = tmp_path / "cell.spice"
+    assert run(CASES / "pex_merged.spice", output).returncode == 0
+    return output
+
+
+def test_merged_group_becomes_mult_and_m(flat):
+    words = devices(flat)["XMA3"]
+    assert words[1:6] == ["TA", "G", "S", "VDD", "sky130_fd_pr__pfet_01v8"]
+    assert "w=1" in words and "l=4" in words
+    assert words[-2:] == ["mult=4", "m=4"]
+    assert not any(word.startswith("M=") for word in words)
+
+
+def test_lone_device_left_alone(flat):
+    words = devices(flat)["XMIN0"]
+    assert words[1:] == ["m1_10_n20_", "G", "VSS", "VSS", "sky130_fd_pr__nfet_01v8", "ad=0.1218", "pd=1.42",
+                         "as=0.1218", "ps=1.42", "w=0.42", "l=0.15"]
+
+
+def test_ports_and_capacitors(flat):
+    lines = flat.read_text().splitlines()
+    assert ".subckt cell VDD VSS G S TA" in lines
+    capacitors = [line.split() for line in lines if line.startswith("C")]
+    assert len(capacitors) == 5
+    assert ["G", "VDD", "1.5f"] in [words[1:] for words in capacitors]
+    assert ["VDD", "VSS", "3.25f"] in [words[1:] for words in capacitors]
+
+
+@pytest.mark.parametrize("source", ["pex_garbled.spice", "pex_missing.spice"])
+def test_bad_input_fails(tmp_path, source):
+    result = run(CASES / source, tmp_path / "cell.spice")
+    assert result.returncode != 0
+    assert "pex_netlist:" in result.stderr
+    assert not (tmp_path / "cell.spice").exists()
+
+
+def test_missing_port_fails(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt cell VDD VSS G S TA TB\n.ends\n")
+    assert run(CASES / "pex_merged.spice", tmp_path / "cell.spice", schematic).returncode != 0

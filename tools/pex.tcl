@@ -1,0 +1,35 @@
+# Merged hierarchical extraction of a drawn cell
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tools/pex.tcl CELL
+# Reads build/layout/CELL.gds and writes build/pex/CELL.magic.spice, one subcircuit for each
+# generated device with its fingers merged, and the wiring's capacitance.
+
+set cell [lindex $argv end]
+set gds [file normalize build/layout/$cell.gds]
+if {![file exists $gds]} {
+    puts stderr "pex: no layout at $gds"
+    exit 1
+}
+file mkdir build/pex
+cd build/pex
+
+# Read the GDS with the instances' names
+gds readonly false
+gds read $gds
+load $cell
+select top cell
+
+# Extract capacitance to substrate and between nets, no resistance
+extract do capacitance
+extract do coupling
+extract no resistance
+extract all
+
+# Write each cell as a subcircuit, with parallel devices merged
+ext2spice format ngspice
+ext2spice scale off
+ext2spice cthresh 0
+ext2spice merge conservative
+ext2spice hierarchy on
+ext2spice subcircuit top on
+ext2spice -o $cell.magic.spice
+quit -noprompt

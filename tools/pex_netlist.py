@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Flatten Magic's merged extraction into the netlist that sign-off simulates."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# A kit device as Magic writes it: name, nodes, model, parameters
+KIT_MODEL = re.compile(r"sky130_fd_pr__\w+")
+MERGED = re.compile(r"(?i)^m=(\d+)$")
+
+
+class Garbled(Exception):
+    pass
+
+
+def logical_lines(text):
+    """SPICE lines with their continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise Garbled(f"a continuation with nothing before it: {raw[:60]}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read(text):
+    """{name: (ports, [element words])} for every .subckt in Magic's netlist."""
+    cells, inside = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside or len(words) < 2:
+                raise Garbled(f"a .subckt inside another or without a name: {line[:60]}")
+            inside = words[1]
+            cells[inside] = ([w for w in words[2:] if "=" not in w], [])
+        elif head == ".ends":
+            if not inside:
+                raise Garbled(".ends without .subckt")
+            inside = None
+        elif head == ".end":
+            continue
+        elif head.startswith("."):
+            raise Garbled(f"an unexpected card: {line[:60]}")
+        elif inside is None:
+            raise Garbled(f"an element outside any .subckt: {line[:60]}")
+        else:
+            cells[inside][1].append(words)
+    if inside:
+        raise Garbled(f".subckt {inside} has no .ends")
+    return cells
+
+
+def unmerged(words):
+    """A merged group, written by Magic as one finger with M = n, as n fingers: mult = n m = n."""
+    kept, count = [], None
+    for word in words:
+        match = MERGED.match(word)
+        if match:
+            count = int(match[1])
+        else:
+            kept.append(word)
+    if count is None or count == 1 or any(w.lower().startswith("mult=") for w in kept):
+        return kept
+    return kept + [f"mult={count}", f"m={count}"]
+
+
+def node_word(node):
+    return re.sub(r"\W", "_", node)
+
+
+def flatten(cells, name, nodes, prefix, lines):
+    """Write the elements of one instance of cell name, whose ports meet nodes."""
+    ports, elements = cells[name]
+    inner = lambda node: nodes.get(node) or node_word(f"{prefix}_{node}" if prefix else node)
+    devices = [words for words in elements if words[0][0] in "Xx" and words[-1] not in cells
+               and KIT_MODEL.fullmatch(next((w for w in reversed(words) if "=" not in w), ""))]
+    lone = len(devices) == 1 and prefix and not any(
+        words[0][0] in "Xx" and next((w for w in reversed(words) if "=" not in w), "") in cells for words in elements)
+    for words in elements:
+        letter = words[0][0].upper()
+        positional = [w for w in words[1:] if "=" not in w]
+        values = [w for w in words[1:] if "=" in w]
+        if letter == "X" and positional and positional[-1] in cells:
+            sub_ports = cells[positional[-1]][0]
+            if len(positional) - 1 != len(sub_ports):
+                raise Garbled(f"{words[0]} has {len(positional) - 1} nodes where {positional[-1]} has {len(sub_ports)} ports")
+            mapping = {port: inner(node) for port, node in zip(sub_ports, positional[:-1])}
+            flatten(cells, positional[-1], mapping, node_word(f"{prefix}_{words[0]}" if prefix else words[0]), lines)
+        elif letter == "X":
+            if len(positional) < 2 or not KIT_MODEL.fullmatch(positional[-1]):
+                raise Garbled(f"{words[0]} is neither a kit device nor an instance of a cell in the file")
+            own = prefix if lone else node_word(f"{prefix}_{words[0]}" if prefix else words[0])
+            lines.append(" ".join([own, *map(inner, positional[:-1]), positional[-1], *unmerged(values)]))
+        elif letter == "C":
+            if len(positional) != 3:
+                raise Garbled(f"the capacitor {words[0]} is not 'C a b value'")
+            a, b = inner(positional[0]), inner(positional[1])
+            if a != b:
+                lines.append(f"C{node_word(prefix + '_' if prefix else '')}{words[0][1:]} {a} {b} {positional[2]}")
+        else:
+            raise Garbled(f"an element that Magic's capacitance extraction does not write: {words[0]}")
+
+
+def schematic_ports(path, cell):
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            return [w for w in words[2:] if "=" not in w]
+    raise Garbled(f"{path} has no .subckt {cell}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("magic", type=Path, help="Magic's hierarchical netlist (ext2spice hierarchy on, merge)")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--cell", required=True, help="the top cell")
+    parser.add_argument("--schematic", type=Path, required=True, help="the cell's schematic netlist, for its port order")
+    args = parser.parse_args()
+    try:
+        cells = read(args.magic.read_text())
+        if args.cell not in cells:
+            raise Garbled(f"no .subckt {args.cell}")
+        lines = []
+        top_ports = cells[args.cell][0]
+        flatten(cells, args.cell, {port: port for port in top_ports}, "", lines)
+        nodes = {w for line in lines for w in line.split()[1:] if "=" not in w}
+        ports = schematic_ports(args.schematic, args.cell)
+        missing = [port for port in ports if port not in nodes]
+        if missing:
+            raise Garbled(f"no node for the ports {' '.join(missing)}")
+    except (OSError, Garbled) as error:
+        sys.exit(f"pex_netlist: {args.magic}: {error}")
+    devices = sum(1 for line in lines if line[0] in "Xx")
+    header = [f"* {args.cell}, extracted by Magic with parallel devices merged, flattened by tools/pex_netlist.py",
+              f"* {devices} devices, {len(lines) - devices} capacitors; generated, not edited",
+              f".subckt {args.cell} {' '.join(ports)}"]
+    args.output.write_text("\n".join(header + lines + [f".ends {args.cell}", ""]))
+    print(f"wrote {args.output}: {devices} devices, {len(lines) - devices} capacitors")
+
+
+if __name__ == "__main__":
+    main()
