@@ -103,9 +103,9 @@ def flatten(cells, name, nodes, prefix, lines):
         elif letter == "C":
             if len(positional) != 3:
                 raise Garbled(f"the capacitor {words[0]} is not 'C a b value'")
-            a, b = inner(positional[0]), inner(positional[1])
+            a, b = sorted((inner(positional[0]), inner(positional[1])))
             if a != b:
-                lines.append(f"C{node_word(prefix + '_' if prefix else '')}{words[0][1:]} {a} {b} {positional[2]}")
+                lines.append(f"C {a} {b} {positional[2]}")
         else:
             raise Garbled(f"an element that Magic's capacitance extraction does not write: {words[0]}")
 
@@ -139,7 +139,10 @@ def main():
             raise Garbled(f"no node for the ports {' '.join(missing)}")
     except (OSError, Garbled) as error:
         sys.exit(f"pex_netlist: {args.magic}: {error}")
-    devices = sum(1 for line in lines if line[0] in "Xx")
+    # Number the capacitors in a fixed order, since Magic's order varies from run to run
+    devices = sorted(line for line in lines if line[0] in "Xx")
+    capacitors = [f"C{n} {line[2:]}" for n, line in enumerate(sorted(line for line in lines if line[0] == "C"))]
+    lines, devices = devices + capacitors, len(devices)
     header = [f"* {args.cell}, extracted by Magic with parallel devices merged, flattened by tools/pex_netlist.py",
               f"* {devices} devices, {len(lines) - devices} capacitors; generated, not edited",
               f".subckt {args.cell} {' '.join(ports)}"]
