@@ -145,3 +145,12 @@ the top level a subcircuit was lost. Fix: one `--tcl` with both settings.
 **xschem exit status 10.** xschem returns 10 when a pin's direction in the symbol disagrees with the
 schematic, while still writing a netlist. Fix: directions made to agree, so the netlist target
 treats any non-zero status as a failure.
+
+## Core configuration
+
+**Op-amp's loaded open-loop gain under budget at ff_hot.** The first run of the analog core's
+configuration (`signoff run signoff/mascal_core.toml`, row opamp_a0 from the op-amp's block
+bench) gives 58.1 dB at ff_hot against the plan's 70 dB, on the schematic (72.8 dB at tt,
+73.3 dB at ss_cold). Cause: not analysed here; it is the same corner where A1's first stage
+sits furthest off balance and CMRR is lowest (review table, S2 and the offset note). Fix: open
+for the op-amp's corner work; the row stands in the pending list.

@@ -24,6 +24,7 @@ at one corner. Mismatch runs use the 8 fixed seeds.
 | S1 | `startup` at every corner; `tests/test_settle.py` | the band is ±1 % about the started bias's currents from a separate operating point; a record that ends outside it, or a reference in the dead state, fails the run | fixed |
 | S2 | `cmrr` over 8 seeds at tt; `cmrr` and `noise` at every corner | CMRR with each seed's own trim words 69.5-73.0 dB at tt; with the words at opposite ends 65.2 (tt), 65.5 (ss_cold), 64.0 (ss_hot), 43.3 dB (ff_hot, 54.4 at mid-code); noise at 10 kHz at trim words 0 or 511 13.24, 12.88, 15.81, 19.89 nV/rtHz against 12.57, 12.02, 15.20, 18.95 at mid-code | fixed at tt, where the specification holds CMRR; the low CMRR at ff_hot is open for the corner work |
 | S3 | `cal` at every corner over 8 seeds | DONE rises 74.5 cycles after release; offset read at the DONE edge: at most 56.6 (tt), 57.2 (ss_cold), 60.7 (ss_hot), 178.5 uV (ff_hot) | fixed; the ff_hot margin is thin (see below) |
+| T1, T2 (trim DAC) | `signoff run signoff/mascal_core.toml`; `signoff sim signoff/mascal.toml trimdac` and `dac --corner tt`, extracted and `--schematic` | DAC drawn: DRC (KLayout deck and Magic's full rules) and LVS pass; the merged extraction has 98 device lines against the schematic's 91 (119 devices with mult), with mult = n m = n on the merged ones, and 2,538 fF of wiring (sign-off's flat extraction 2,586 fF); trimdac and dac at tt agree with the schematic to the printed digits (README, "Trim DAC, drawn") | the flow is built; T1's 30-seed op-amp offset run and T2's tran time wait for the drawn op-amp |
 
 ## Notes on the findings
 
