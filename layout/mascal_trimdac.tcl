@@ -1,10 +1,5 @@
 # MASCAL trim DAC layout
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mascal_trimdac.tcl
-# Writes build/layout/mascal_trimdac.gds. Rows from the top: the 32 units with the 6 reference
-# units and two dummies (row U), the steering switches, filter and clamp (row S, gates down),
-# the inverters and the timer (row I). Each device has the kit's guard ring; its terminals
-# drop on metal 1 to metal 2 tracks in the channel beside the row; metal 3 risers in the
-# left margin join a net's tracks; every port leaves on the left, where the op-amp sits.
+# Run from the project's root by `make layout`; writes build/layout/mascal_trimdac.gds.
 
 set cell mascal_trimdac
 cellname create $cell
@@ -117,7 +112,7 @@ proc row {x ytop flip gates drains specs} {
     return $bottom
 }
 
-# Row U: mirrored about its centre, so that each bit's centroid and the reference's sit on
+# Draw row U, the units mirrored about its centre, so that each bit's centroid and the reference's sit on
 # it; bit 4 and the divider's unit share the middle pair, a dummy closes each end
 set half {8 7 R 8 6 8 7 8 R 8 5 8 7 8 6 R 8 7}
 array set next {8 0 7 16 6 24 5 28 4 30 L 31 R 0 D 0}
@@ -157,7 +152,7 @@ channel gates 12.0 {line IREF}
 set y [channel units -1.0 {src8 src7 src6 src5 src4 srclsb IREF}]
 set y [channel sources [expr {$y - 0.3}] {src8 src7 src6 src5 src4 srclsb TA TB VSS VDD rbias1 filtergate kick clamping bypass IREF line timer}]
 
-# Row S: steering switches, divider and termination, then filter, clamp and timer logic
+# Draw row S, gates down: steering switches, divider and termination, filter, clamp, timer logic
 set specs {}
 foreach {bit w} {8 16 7 8 6 4 5 2 4 1} {
     lappend specs [list MA$bit pfet $w 1 1 src$bit TA inverted$bit] [list MB$bit pfet $w 1 1 src$bit TB D$bit]
@@ -177,7 +172,7 @@ set y [row 0 [expr {$y - 1.0}] 1 switchgates sources $specs]
 set y [channel switchgates [expr {$y - 1.0}] {inverted8 inverted7 inverted6 inverted5 inverted4 inverted3 inverted2 inverted1 inverted0 D8 D7 D6 D5 D4 D3 D2 D1 D0 VSS line kick timer filtergate bypass clamping}]
 set y [channel inputs [expr {$y - 0.3}] {D8 D7 D6 D5 D4 D3 D2 D1 D0 line filtergate timer}]
 
-# Row I: one inverter a bit, the timer's chain and capacitor, the filter
+# Draw row I: one inverter a bit, the timer's chain and capacitor, the filter
 set p {}
 set n {}
 for {set bit 0} {$bit < 9} {incr bit} {
@@ -193,7 +188,7 @@ lappend n {MF0 nfet 0.5 20 1 IREF filter1 filtergate} {MF1 nfet 0.5 20 1 filter1
 set y [row 0 [expr {$y - 1.0}] 0 inputs outputs [concat $p $n]]
 channel outputs [expr {$y - 1.0}] {VDD VSS inverted0 inverted1 inverted2 inverted3 inverted4 inverted5 inverted6 inverted7 inverted8 time1 time2 time3 time4 time5 timer IREF filter1 line}
 
-# Stubs from terminals to tracks
+# Join each terminal to its net's track
 proc span {key x} {
     set ::lo($key) [expr {[info exists ::lo($key)] ? min($::lo($key), $x) : $x}]
     set ::hi($key) [expr {[info exists ::hi($key)] ? max($::hi($key), $x) : $x}]
@@ -206,7 +201,7 @@ foreach h $hooks {
     span $channel,$net $x
 }
 
-# Risers: one metal 3 line in the left margin for each net on more than one track
+# Join a net's tracks with one metal 3 riser in the left margin
 foreach key [array names track] {
     lassign [split $key ,] channel net
     lappend held($net) $channel
@@ -223,7 +218,7 @@ foreach net [lsort -dictionary [array names held]] {
     set x [expr {$x - 0.9}]
 }
 
-# Tracks, with the ports labelled on the left edge and each inner net once, for probes
+# Draw the tracks; label the ports on the left edge, toward the op-amp, and each inner net once
 set edge [expr {$x - 0.5}]
 set ports {VDD rail VSS outputs IREF units TA sources TB sources
     D0 inputs D1 inputs D2 inputs D3 inputs D4 inputs D5 inputs D6 inputs D7 inputs D8 inputs}

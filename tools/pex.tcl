@@ -1,7 +1,5 @@
 # Merged hierarchical extraction of a drawn cell
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tools/pex.tcl CELL
-# Reads build/layout/CELL.gds and writes build/pex/CELL.magic.spice, one subcircuit for each
-# generated device with its fingers merged, and the wiring's capacitance.
+# Run from the project's root by `make extracted`: build/layout/CELL.gds to build/pex/CELL.magic.spice.
 
 set cell [lindex $argv end]
 set gds [file normalize build/layout/$cell.gds]
