@@ -4,10 +4,11 @@ Design review of the plan
 The plan (channel, leaf blocks, calibration sequence, budgets and benches) was
 reviewed twice before circuits were committed. The first round found R1 to R7. A
 second round, also by reading the plan and the specification without simulation,
-found S1 to S3. Each case below held for the plan as it stood and was fixed in the
-plan or in a bench; the run that shows it handled is named in the last column, and
-its result is kept in the project's review table (MASCAL review table, section
-Findings).
+found S1 to S3. A third round read the plan for closing the corners and drawing the
+core against the built channel, with short runs in scratch copies, and found T1 to
+T8. Each case below held for the plan as it stood and was fixed in the plan or in a
+bench; the run that shows it handled is named in the last column, and its result is
+kept in the project's review table (MASCAL review table, section Findings).
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +101,71 @@ Findings).
      - Medium
      - Ten more cycles in normal mode before DONE (75 cycles in all, limit 100).
      - cal reads the offset at the DONE edge.
+   * - T1
+     - Magic's merged extraction writes one finger's width with M = n. The kit's
+       mismatch is scaled by the square root of l·w·mult, so a merged input side
+       reads as one finger's spread shared by every finger: a pair sigma of about
+       3 mV where 0.3 mV is right, and trim words that saturate.
+     - High
+     - The extraction script rewrites M = n as mult = n m = n, and each drawn
+       device keeps its own draw.
+     - 30 seeds of the op-amp's input offset (opamp_offset) on the schematic and on
+       the extracted view: sigmas within 25 % of each other.
+   * - T2
+     - Magic extracts every finger as a device. With about 2,000 fingers in the
+       op-amp, the channel's transient would take 40 CPU minutes or more at tt and
+       time out in CI.
+     - High
+     - Parallel devices are merged in the extracted netlist, which keeps about the
+       schematic's device count; the time budget is tran at tt within 20 CPU
+       minutes on the extracted view and the whole CI within 30 minutes.
+     - tran at tt on the extracted view (CPU time) and one whole CI run (wall time).
+   * - T3
+     - A start-up that never lets go shifts the operating point and the transient
+       alike, and a dead bias made the settling script stop without a figure, so
+       neither slip could fail a row.
+     - High
+     - The settling script prints a failing figure for a dead or unsettled bias;
+       a project row holds each bias output within 25 % of its design current at
+       every corner; the start-up fault is aimed at the row that sees it.
+     - signoff run reports the start-up fault caught.
+   * - T4
+     - The model reads the same netlists as the transistor bench, so a circuit slip
+       moves both gains alike and the agreement row cannot fail.
+     - Medium
+     - A project row holds the model's own gain at every corner; the model-moving
+       fault is aimed at it.
+     - The model fault caught by that row (model stage).
+   * - T5
+     - The model's calibration record lacked the normal-mode imbalance and the
+       network's ratio error, so its offset spread would be several times too narrow.
+     - Medium
+     - Each op-amp model carries its normal-mode offset; the ratio error is drawn
+       for each sample.
+     - The model's trimmed offset within 20 uV of a transistor DC calibration
+       (model stage).
+   * - T6
+     - A1's phase margin was 56.7 deg at ss_cold on the schematic and falls about
+       0.9 deg for every 100 fF that layout adds on PA and PB, so the locked 55 deg
+       would fail on the extracted op-amp.
+     - High
+     - At least 60 deg in both loops at every corner on the schematic before
+       drawing.
+     - stab at every corner on the schematic, then on the extracted view.
+   * - T7
+     - The loop-gain bench carried its own copy of the core without the wire loads,
+       so a change to the core would not reach it.
+     - Medium
+     - The core exposes each op-amp's inverting input apart from its feedback
+       switches, and the loop-gain bench opens the loop there in the core itself.
+     - stab and ac at tt agree on the closed-loop gain within 0.01 dB.
+   * - T8
+     - The kit's models are binned on the finger width; re-fingering a ratioed
+       family apart from its partner moved A1's first stage 190 mV off balance and
+       left up to 927 uV after a DC calibration.
+     - High
+     - Every ratioed family keeps one finger width in the layout; only the input
+       units, which have no ratio partner, take wider fingers, with the schematic's
+       finger count equal to the drawing's.
+     - First-stage balance in the channel (balance) on the extracted view within
+       20 mV of the schematic's at every corner.
