@@ -1,5 +1,9 @@
 MASCAL op-amp in A1's and A2's loops
 
+* The network and switches around the op-amp, for a configuration that lists only the op-amp
+.include ../../build/netlist/mascal_tgate.spice
+.include ../../build/netlist/mascal_rnet.spice
+
 .param va1=0 ia1=0 va2=0 ia2=0
 
 * Supply, bridge at 0.6 V common mode, VREF through 5 ohm
