@@ -40,6 +40,8 @@ proc extent {layers x0 y0 x1 y1} {
 # Magic merges the fingers of a cell only when they meet there); note where its terminals are,
 # relative to its box's lower left with the gate up
 proc device {name kind w l nf tie} {
+    lassign [split $nf x] nf rows
+    if {$rows eq ""} { set rows 1 }
     box 0 0 0 0
     if {[string match r* $kind]} {
         set model sky130_fd_pr__res_high_po_[string range $kind 1 end]
@@ -48,7 +50,7 @@ proc device {name kind w l nf tie} {
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax 40 lmax 40
     } else {
         set model [dict get {pfet pfet_01v8 lvt pfet_01v8_lvt nfet nfet_01v8} $kind]
-        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m 1 \
+        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m $rows \
             guard 1 topc 1 botc 0 viagl 100
     }
     # Park it apart until it is placed: the generator refuses a copy on top of another
@@ -89,31 +91,51 @@ proc device {name kind w l nf tie} {
         set gy [expr {$pt - 0.165}]
         set twice [expr {$nf > 1 && $l < 0.26}]
         if {$nf > 1} {
-            # Join the gate contacts; short gates alternate their contacts top and bottom, joined on metal 3
-            set gates [list $gy]
-            if {$twice} { lappend gates [expr {$pb + 0.165}] }
-            set x [expr {[lindex $cols end] + ($twice ? 0.45 : -0.165)}]
-            foreach y $gates {
-                rect m1 [expr {[lindex $cols 0] + 0.165}] [expr {$y - 0.115}] [expr {$x + ($twice ? 0.16 : 0)}] [expr {$y + 0.115}]
-            }
-            if {$twice} {
-                # past the last column, where the via clears the columns' ends
-                foreach y $gates { via1 $x $y; via2 $x $y }
-                rect m3 [expr {$x - 0.15}] [lindex $gates 1] [expr {$x + 0.15}] $gy
-            }
-            # Strap the drains (inner columns) on one metal 2 bar and the sources on another
-            set bars [list [expr {$db + 0.3}] [expr {$db + 0.9}]]
-            foreach y $bars first {1 0} {
-                set xs {}
-                for {set k $first} {$k <= $nf} {incr k 2} { lappend xs [lindex $cols $k] }
-                if {$first == 0 && $tie} { lappend xs $rx }
-                foreach x $xs { via1 $x $y }
-                set x0 [tcl::mathfunc::min [lindex $cols 0] {*}$xs]
-                set x1 [tcl::mathfunc::max [lindex $cols end] {*}$xs]
-                rect m2 [expr {$x0 - 0.16}] [expr {$y - 0.16}] [expr {$x1 + 0.16}] [expr {$y + 0.16}]
-            }
+            # Rows of fingers (m), each with its gate contacts joined on metal 1 and its drains (inner
+            # columns) and sources strapped on two metal 2 bars; short gates alternate their contacts
+            # top and bottom, joined on metal 3 past the last column, where the via clears the columns
+            set step [expr {$rows > 1 ? ($dt - $db - $w) / ($rows - 1) : 0}]
             set ia 0
             set ib [expr {$pitch >= 0.75 ? 1 : 2}]
+            set xg [expr {[lindex $cols end] + ($twice ? 0.45 : -0.165)}]
+            for {set r 0} {$r < $rows} {incr r} {
+                set lift [expr {$r * $step}]
+                set gates [list [expr {$gy - ($rows - 1 - $r) * $step}]]
+                if {$twice} { lappend gates [expr {$pb + 0.165}] }
+                foreach y $gates {
+                    rect m1 [expr {[lindex $cols 0] + 0.165}] [expr {$y - 0.115}] [expr {$xg + ($twice ? 0.16 : 0)}] [expr {$y + 0.115}]
+                }
+                if {$twice} {
+                    foreach y $gates { via1 $xg $y; via2 $xg $y }
+                    rect m3 [expr {$xg - 0.15}] [lindex $gates 1] [expr {$xg + 0.15}] $gy
+                }
+                set bars [list [expr {$db + $lift + 0.3}] [expr {$db + $lift + 0.9}]]
+                foreach y $bars first {1 0} {
+                    set xs {}
+                    for {set k $first} {$k <= $nf} {incr k 2} { lappend xs [lindex $cols $k] }
+                    if {$first == 0 && $tie} { lappend xs $rx }
+                    foreach x $xs { via1 $x $y }
+                    set x0 [tcl::mathfunc::min [lindex $cols 0] {*}$xs]
+                    set x1 [tcl::mathfunc::max [lindex $cols end] {*}$xs]
+                    rect m2 [expr {$x0 - 0.16}] [expr {$y - 0.16}] [expr {$x1 + 0.16}] [expr {$y + 0.16}]
+                }
+                # Join the rows on metal 3: drains, sources (unless tied through the ring) and gates
+                if {$rows > 1} {
+                    via2 [lindex $mids $ia] [lindex $bars 0]
+                    if {!$tie} { via2 [lindex $mids $ib] [lindex $bars 1] }
+                    via1 [lindex $mids end] [lindex $gates 0]
+                    via2 [lindex $mids end] [lindex $gates 0]
+                }
+            }
+            if {$rows > 1} {
+                set links [list $ia [expr {$db + 0.3}] [expr {$db + $lift + 0.3}] end [expr {$gy - $lift}] $gy]
+                if {!$tie} { lappend links $ib [expr {$db + 0.9}] [expr {$db + $lift + 0.9}] }
+                foreach {i y0 y1} $links {
+                    set x [lindex $mids $i]
+                    rect m3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+                }
+            }
+            set bars [list [expr {$db + 0.3}] [expr {$db + 0.9}]]
             dict set g D [list [expr {[lindex $mids $ia] - $left}] [expr {[lindex $bars 0] - $bottom}] m3]
             dict set g S [list [expr {[lindex $mids $ib] - $left}] [expr {[lindex $bars 1] - $bottom}] m3]
         } else {
@@ -280,10 +302,8 @@ set y [row biasn $y 0 {
     {MNR nfet 2 2 1 1 gn gn VSS} {MNK nfet 2 2 1 1 vcp gn VSS}
     {RSR r0p69 0.69 28.92 7 0 VSS srep -} {RCR r0p69 0.69 29.37 13 0 VSS xr -}}]
 
-# Tail above the input array: 192 fingers of 2.5 um as three devices
-foreach k {1 2 3} {
-    set y [row tail$k $y 0 [list [list MTAIL_$k pfet 2.5 1 64 1 cs IB VDD]]]
-}
+# Tail above the input array: 192 fingers of 2.5 um in three rows of one device
+set y [row tail $y 0 {{MTAIL pfet 2.5 1 64x3 1 cs IB VDD}}]
 
 # Input array, common centroid, a dummy at each row end: rows 1 and 4 A B B A ..., rows 2 and 3
 # B A A B ...; rows 2 and 4 gates down, so that facing rows share a channel (their stubs apart)
@@ -520,7 +540,7 @@ proc tag {net x y layer} {
     box [um $x] [um [expr {$y - 0.14}]] [um [expr {$x + 0.3}]] [um [expr {$y + 0.14}]]
     label $net c $layer
 }
-foreach net {VDD VSS INP INN IB CAL EQ TA TB PA PB cs gn vcn vcp gsn mz mc} {
+foreach net {VDD VSS INP INN IB CAL EQ TA TB PA PB cs gn vcn vcp gsn mz mc ya yb sa sb xrep srep xr calb eqb} {
     set key [lindex [lsort [array names lo *,$net]] 0]
     set x [expr {$net in {TA TB} ? $edge : $lo($key)}]
     tag $net $x $track($key) m2
