@@ -337,7 +337,6 @@ foreach r {0 1 2 3} {
     }
     set y [expr {$low - 0.3}]
     set y [channel a[expr {$r + 1}] $y [expr {$down ? {INP INN cs} : {cs TA TB}}]]
-    if {$r == 2} { set array_row3 [list $low [expr {$low + $h}]] }
 }
 set y [expr {$y - 1.5}]
 set ring_bottom $y
@@ -387,10 +386,10 @@ foreach name [array names placed] {
 set core_right [expr {max($core_right, $ring_right)}]
 set core_left [expr {-$core_right}]
 
-# Second stage beside the core, under Cc: MP5 and MN5 (in two devices) gates down, sources tied
-# to their guard rings, so that every stub runs down to one channel outside the capacitor; the
-# drains rise to Cc's bottom plates (OUT)
-set stage_y [expr {[lindex $array_row3 0] + 4.0}]
+# Second stage beside the sinks, under Cc: MP5 and MN5 (in two devices) gates down, sources tied
+# to their guard rings, so that every stub runs down to one channel outside the capacitor (beside
+# the last row of sinks, where the margin has no tracks); the drains rise to Cc's bottom plates
+set stage_y [expr {[lindex $placed(MSA_4) 1] + 4.0}]
 set half [expr {$mn5_nf / 2}]
 set stage {}
 lappend stage [list MP5 lvt 8 3 15 1 OUT PA VDD] [list MN5_1 nfet 2 2 $half 1 OUT gn VSS] \
