@@ -31,7 +31,7 @@ successive-approximation FSM sets a 9-bit current trim word for each op-amp.
 
 | block | file | what it is |
 |---|---|---|
-| mascal_opamp | xschem/mascal_opamp.sch | two-stage Miller op-amp; input pair of 24 pfet_01v8_lvt units a side, folded first stage, CAL opens Cc, EQ shorts PA to PB |
+| mascal_opamp | xschem/mascal_opamp.sch, layout/mascal_opamp.tcl | two-stage Miller op-amp; input pair of 24 pfet_01v8_lvt units a side, folded first stage, CAL opens Cc, EQ shorts PA to PB; drawn |
 | mascal_trimdac | xschem/mascal_trimdac.sch, layout/mascal_trimdac.tcl | 9-bit binary-weighted PMOS current steering into TA/TB, LSB divider, power-up clamp; drawn |
 | mascal_bias | xschem/mascal_bias.sch | cascoded beta multiplier on res_high_po with a start-up that turns itself off, four outputs |
 | mascal_latch | xschem/mascal_latch.sch | StrongARM latch with kickback dummies, NOR SR latch, output buffer |
@@ -61,8 +61,9 @@ Every figure in this table is on the schematic view (xschem netlists with juncti
 wire-load estimates), taken before the trim DAC was drawn. Each comes from one run of
 `signoff sim signoff/mascal.toml BENCH --corner CORNER` (25 December 2026), one bench at one
 corner, and the offset, cycle and CMRR rows over the 8 fixed mismatch seeds. The benches now
-simulate the trim DAC's extracted netlist; only the runs under "Trim DAC, drawn" below were
-repeated on it, and the table's rows have not been rerun since. The
+simulate the trim DAC's and the op-amp's extracted netlists; only the runs under "Trim DAC,
+drawn" and "Op-amp, drawn" below were repeated on them, and the table's rows have not been
+rerun since. The
 corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
 (1.98 V, 125 C).
 
@@ -144,6 +145,77 @@ layout), each from one run of `signoff sim signoff/mascal.toml BENCH --corner tt
 
 Both are operating-point benches, so the wiring capacitance does not show in them. The other
 corners, mismatch and the transient benches were not run on the extracted view here.
+
+## Op-amp, drawn
+
+![Op-amp layout](doc/mascal_opamp_layout.png)
+
+*The op-amp (327 x 457 um, 149,292 um²), from `make layout` and `$PYTHON_EXE tools/render_layout.py
+build/layout/mascal_opamp.gds doc/mascal_opamp_layout.png` at commit 2c91396: wells, diffusion,
+poly, local interconnect and metals 1-3.* Left column, from the top: the bias (PMOS ratios in
+2.5 um fingers, the NMOS lines with the sink replica and the cascode-gate resistors as
+serpentines); the tail, one device of three rows of 64 fingers; the 4 x 12 input array in the
+schematic's order (rows 1 and 4 A B B A ..., rows 2 and 3 B A A B ...) with a dummy at each row
+end and an n-tap guard ring on cs round it, rows 2 and 4 gates down so that facing rows share a
+channel; then, as two mirrored halves on the array's axis, the NMOS cascodes, the sinks (four
+devices of 16 fingers a side), their resistors, the PMOS cascodes and the mirror; at the
+bottom the CAL switch, RZ, the EQ switch and the two inverters. Right: the second stage (MP5,
+MN5 as two devices) beside the last row of sinks, under Cc's 16 MIM units, whose bottom plates
+form one metal 3 sheet on OUT and whose top plates are joined on metal 4 (mc). TA and TB leave
+on the left, toward the trim DAC. Every device is the kit's generator with its own guard ring,
+its fingers strapped inside its own cell (gates on metal 1, drains and sources on two metal 2
+bars, sources tied to the ring where the schematic ties them to the body); terminals drop on
+metal 1 or metal 3 stubs to metal 2 tracks beside each row, and metal 3 risers in the margin
+between the column and Cc join a net's tracks. Every ratioed family keeps the schematic's finger
+width (MIB, MTAIL, MBS, MBC, MBN 2.5 um; MMA, MMB, MKA, MKB, MP5 8 um; MSA, MSB, MSR 10 um;
+MN5, MNR, MNK 2 um); MN5's finger count, RZ's length and the MIM unit's side are variables at
+the top of the script. Every port and every inner net is labelled.
+
+    make layout extracted   # the scripts, then tools/pex.tcl and tools/pex_netlist.py
+    JOBS=2 make drc lvs pex # signoff run signoff/mascal_core.toml --only drc (lvs, pex)
+
+Sign-off of the drawn cells (`signoff run signoff/mascal_core.toml -j 2`): DRC (KLayout deck
+and Magic's full rules), LVS and PEX pass for both cells; the layout fault (one input unit's
+drain left off its track) is caught by LVS; the verdict is OPEN, on the op-amp's gain row,
+which misses at ff_hot on both views (67.0 dB extracted, 66.4 dB on the schematic, limit 70)
+and stays in the pending list.
+
+Device count and wiring: the schematic has 98 devices (77 MOS, 16 MIM units, 5 resistors);
+Magic's flat extraction without merging finds 719 (698 MOS fingers, 32 of them in the eight
+dummies); the merged netlist that the benches simulate, build/pex/mascal_opamp.spice, has 113
+(92 MOS with mult = n m = n, the eight dummies among them, 16 MIM units, 5 resistors) and 703
+wiring capacitors, 6,192 fF in all. Of that, 1,684 fF lies between OUT and mc: Magic adds about
+105 fF of metal 4 over metal 3 to each MIM unit (79 fF on a lone 30 x 30 unit), 4.5 % on Cc.
+The cs node carries 1,711 fF (408 fF of it to VSS, mostly the array's well), TA and TB about
+800 fF each, PA 161 fF and PB 106 fF.
+
+Extracted against schematic, each figure from one run of `signoff sim signoff/mascal.toml BENCH
+--corner CORNER [--schematic]`, one at a time (the schematic without its wire-load estimates):
+
+| figure | view | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| A1's phase margin (limit 55°) | schematic | 81.4 | 92.7 | 75.2 | 72.7 | stab |
+| | extracted | 76.9 | 87.8 | 73.2 | 69.7 | stab |
+| A2's phase margin (limit 55°) | schematic | 91.7 | 91.9 | 92.2 | 90.2 | stab |
+| | extracted | 91.4 | 91.6 | 91.9 | 90.0 | stab |
+| A1's loop crossover, MHz | schematic | 5.26 | 4.61 | 6.26 | 3.99 | stab |
+| | extracted | 4.60 | 4.07 | 5.22 | 3.70 | stab |
+| A1's first stage off balance, PA − PB, mV, common mode 0.55 / 0.60 / 0.65 V | schematic | 9.2 / 3.3 / −2.4 | −3.8 / −7.7 / −11.3 | −16.2 / −21.4 / −26.4 | 28.7 / 20.4 / 12.4 | opamp_op |
+| | extracted | 9.1 / 3.2 / −2.4 | 2.5 / −1.5 / −5.1 | −9.9 / −15.2 / −20.2 | 21.7 / 13.6 / 5.7 | opamp_op |
+| A2's first stage off balance, mV, same | schematic | −55.0 / −53.1 / −51.1 | −53.2 / −51.2 / −49.0 | −79.5 / −77.4 / −75.2 | −55.2 / −53.0 / −50.7 | opamp_op |
+| | extracted | −55.0 / −53.1 / −51.1 | −47.6 / −45.5 / −43.4 | −73.8 / −71.7 / −69.5 | −61.0 / −58.8 / −56.6 | opamp_op |
+| PA's step for 30 uV in calibration, mV | schematic | 14.4 | 15.3 | 33.7 | 25.7 | opamp_op |
+| | extracted | 11.9 | 12.3 | 31.4 | 23.3 | opamp_op |
+
+The extracted balance stays within 7.0 mV of the schematic's at every corner and common mode
+(0.1 mV at tt, 5.7-7.0 mV at the other three). The op-amp alone at tt (`opamp_ac --corner tt`),
+schematic against extracted: A0 75.21 / 75.22 dB, GBW 3.81 / 3.55 MHz, phase of its loop bench
+−66.3 / −69.8°, noise at 10 kHz 6.73 / 6.74 nV/rtHz, at 10 Hz 84.5 / 84.5 nV/rtHz, supply
+274.08 / 274.07 uA. Magic writes the drawn res_high_po as the kit's fixed-width models
+(res_high_po_0p69, res_high_po_2p85), which at tt read 6.7 % and 1.7 % above the generic model
+that the schematic uses for the same sizes; the balance's shift away from tt was not run apart
+from it. Not run on the extracted op-amp here: tran, cal, noise and mismatch (the 30-seed
+offset comparison of the plan's T1).
 
 ## Tools
 
