@@ -137,6 +137,50 @@ reference, filtered gate line, clamp on the reference) the 8 seeds read −31 to
 ff_hot; which of those changes moved the spread was not run apart. The systematic part stays
 for the op-amp's corner work.
 
+## Op-amp layout
+
+**Generator refused a second copy.** Creating every device of a row before placing any left
+two identical devices (MSRC and MCR) on the same spot, and Magic would not place a cell on an
+exact copy of itself. Fix: each generated device is parked apart until it is placed.
+
+**Resistor ends not found.** The script measured each resistor's ends as local interconnect,
+but the ends are poly contacts (xpc); the measure came back empty and both ends of a resistor
+landed on one point, which the script's own stub check caught before drawing. Fix: the ends are
+measured as xpc.
+
+**Array guard ring's contacts at its corners.** The n-tap ring drawn round the input array had
+its diffusion and local-interconnect contacts running into the corners, short of the tap's and
+metal's enclosure in one direction (licon.7, li.5, met1.5 in both decks). Fix: the contacts stop
+0.5 um short of each corner.
+
+**Via of the short-gate switches too close to the fingers.** The CAL switch's 8-finger devices
+(L = 0.15) have gate contacts alternately at the top and bottom, joined on metal 3. The first via
+sat over the first finger, where for short gates the contact row is only 0.275 um above the
+diffusion, 0.115 um from the columns' ends (m1.2). Fix: the via sits past the last column.
+
+**Vias under the MIM.** The second stage's drains rose to Cc's bottom-plate sheet through vias
+under the MIM units, which Magic's rules forbid within 0.1 um of the MIM layer (capm.8/via2.4).
+Fix: the vias sit in the gaps between the capacitor's columns.
+
+**MIM unit clamped to 30 um.** The kit's generator limits cap_mim_m3_1 to 30 x 30 um by default
+and drew a 30 um unit without complaint when asked for 34 (a scratch run). Fix: the script raises
+the generator's limits (wmax, lmax 40), so that the 34 x 34 unit is drawn as the schematic has
+it; both decks pass.
+
+**Tail split in three broke the benches' probe.** The block and channel benches probe the tail
+as `xa1.xmtail`; drawn as three devices MTAIL_1..3, the extracted netlist had no MTAIL and
+opamp_op would have been voided on the extracted view. Fix: the tail is one generated device of
+three rows of 64 fingers, strapped inside its cell (rows joined on metal 3), so it keeps its name
+and merges into one line of mult = 192.
+
+**Extracted resistors on other models.** Magic writes the drawn res_high_po as the kit's
+fixed-width models (res_high_po_0p69, res_high_po_2p85), which read 6.7 % and 1.7 % above the
+generic model that the schematic uses, at tt, for the same sizes (an operating-point run of one
+resistor each). The first stage's balance agrees within 0.1 mV at tt and moves 5.7-7.0 mV at the
+other corners, within T8's 20 mV; whether the resistors cause that shift was not run apart. Not
+fixed: the schematic and the extraction name different models of one device, left for the
+corner work to choose.
+
 ## Tools
 
 **Netlist target passed `--tcl` twice.** xschem keeps only the last `--tcl`, so the flag that makes

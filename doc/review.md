@@ -7,7 +7,7 @@ This table gives, for each finding, the run that shows it handled in the circuit
 result, or why it is still open.
 
 Every run below is on the schematic (xschem netlists with junction areas and wire-load
-estimates), started with `signoff sim signoff/mascal.toml BENCH --corner CORNER`, one bench
+estimates) unless its row says extracted, started with `signoff sim signoff/mascal.toml BENCH --corner CORNER`, one bench
 at one corner. Mismatch runs use the 8 fixed seeds.
 
 ## Findings
@@ -25,6 +25,7 @@ at one corner. Mismatch runs use the 8 fixed seeds.
 | S2 | `cmrr` over 8 seeds at tt; `cmrr` and `noise` at every corner | CMRR with each seed's own trim words 69.5-73.0 dB at tt; with the words at opposite ends 65.2 (tt), 65.5 (ss_cold), 64.0 (ss_hot), 43.3 dB (ff_hot, 54.4 at mid-code); noise at 10 kHz at trim words 0 or 511 13.24, 12.88, 15.81, 19.89 nV/rtHz against 12.57, 12.02, 15.20, 18.95 at mid-code | fixed at tt, where the specification holds CMRR; the low CMRR at ff_hot is open for the corner work |
 | S3 | `cal` at every corner over 8 seeds | DONE rises 74.5 cycles after release; offset read at the DONE edge: at most 56.6 (tt), 57.2 (ss_cold), 60.7 (ss_hot), 178.5 uV (ff_hot) | fixed; the ff_hot margin is thin (see below) |
 | T1, T2 (trim DAC) | `signoff run signoff/mascal_core.toml`; `signoff sim signoff/mascal.toml trimdac` and `dac --corner tt`, extracted and `--schematic` | DAC drawn: DRC (KLayout deck and Magic's full rules) and LVS pass; the merged extraction has 98 device lines against the schematic's 91 (119 devices with mult), with mult = n m = n on the merged ones, and 2,538 fF of wiring (sign-off's flat extraction 2,586 fF); trimdac and dac at tt agree with the schematic to the printed digits (README, "Trim DAC, drawn") | the flow is built; T1's 30-seed op-amp offset run and T2's tran time wait for the drawn op-amp |
+| T2, T6, T8 (op-amp) | `signoff run signoff/mascal_core.toml -j 2`; Magic's flat extraction without merging; `signoff sim signoff/mascal.toml stab` and `opamp_op` at tt, ss_cold, ss_hot, ff_hot and `opamp_ac --corner tt`, extracted and `--schematic` (the schematic without its wire-load estimates) | op-amp drawn: DRC (KLayout deck and Magic's full rules), LVS and PEX pass, the layout fault is caught by LVS. T2: 98 devices on the schematic (77 MOS), 719 in Magic's unmerged extraction (698 MOS fingers), 113 in the merged netlist (92 MOS, 1.19 x the schematic's, eight dummies among them), 6,192 fF of wiring. T6: pm_a1 76.9, 87.8, 73.2, 69.7° extracted against 81.4, 92.7, 75.2, 72.7° on the schematic (tt, ss_cold, ss_hot, ff_hot); pm_a2 90.0-91.6° against 90.2-92.2°. T8: A1's first stage off balance within 0.1 mV of the schematic's at tt and 5.7-7.0 mV at the other corners (A2's within 5.9 mV), every corner and common mode (README, "Op-amp, drawn") | T2's device count and T6, T8 handled on the extracted op-amp; T2's tran time at tt and T1's 30-seed offset run on the extracted view not run here; the op-amp's gain row misses at ff_hot on both views (pending list) |
 
 ## Notes on the findings
 
