@@ -310,7 +310,6 @@ set y [row tail $y 0 {{MTAIL pfet 2.5 1 64x3 1 cs IB VDD}}]
 set y [expr {$y - 1.5}]
 set ring_top $y
 set y [expr {$y - 1.5}]
-set unit_w 0
 set patterns {ABBAABBAABBA BAABBAABBAAB BAABBAABBAAB ABBAABBAABBA}
 set count(A) 0
 set count(B) 0
