@@ -3,8 +3,8 @@
 
 # Sizes that may still move while the corners close on the schematic
 set mn5_nf 44    ;# MN5's fingers of 2 um
-set rz_l 20      ;# RZ's length, um
-set cc_side 34   ;# side of each of Cc's 16 MIM units, um
+set rz_l 21      ;# RZ's length, um
+set cc_side 42   ;# side of each of Cc's 16 MIM units, um
 
 set cell mascal_opamp
 set parked 0
@@ -47,7 +47,7 @@ proc device {name kind w l nf tie} {
         set model sky130_fd_pr__res_high_po_[string range $kind 1 end]
         magic::gencell sky130::$model $name w $w l $l nx $nf snake [expr {$nf > 1}] guard 1 viagl 100
     } elseif {$kind eq "mim"} {
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax 40 lmax 40
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax 50 lmax 50
     } else {
         set model [dict get {pfet pfet_01v8 lvt pfet_01v8_lvt nfet nfet_01v8} $kind]
         magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m $rows \
@@ -299,8 +299,7 @@ set y [row biasp $y 0 {
     {MBN pfet 2.5 1 4 1 gn IB VDD} {MKC lvt 1.9 3 1 1 vcp vcp VDD}}]
 set y [row biasn $y 0 {
     {MSRC nfet 6 2 1 0 gsn vcn xrep} {MSR nfet 10 4 2 0 xrep gsn srep} {MCR nfet 6 2 1 0 vcn vcn xr}
-    {MNR nfet 2 2 1 1 gn gn VSS} {MNK nfet 2 2 1 1 vcp gn VSS}
-    {RSR r0p69 0.69 28.92 7 0 VSS srep -} {RCR r0p69 0.69 29.37 13 0 VSS xr -}}]
+    {MNR nfet 2 2 1 1 gn gn VSS} {MNK nfet 2 2 1 1 vcp gn VSS} {RCR r0p69 0.69 29.37 13 0 VSS xr -}}]
 
 # Tail above the input array: 192 fingers of 2.5 um in three rows of one device
 set y [row tail $y 0 {{MTAIL pfet 2.5 1 64x3 1 cs IB VDD}}]
@@ -366,6 +365,25 @@ foreach k {1 2 3 4} {
     set y [row sink$k $y 0 [list [list MSA_$k nfet 10 4 16 0 TA gsn sa] [list MSB_$k nfet 10 4 16 0 TB gsn sb]] 1]
 }
 set y [row rsink $y 0 {{RSA r2p85 2.85 25 1 0 VSS sa -} {RSB r2p85 2.85 25 1 0 VSS sb -}} 1]
+
+# Sink replica's resistor: 32 units of the sinks' own in series from srep to VSS, in two rows;
+# each unit turns the chain, so that its neighbours meet it on one channel
+set chain srep
+for {set k 1} {$k < 32} {incr k} { lappend chain rsr$k }
+lappend chain VSS
+foreach half {0 1} {
+    set specs {}
+    for {set k [expr {16 * $half + 1}]} {$k <= 16 * ($half + 1)} {incr k} {
+        set before [lindex $chain [expr {$k - 1}]]
+        set after [lindex $chain $k]
+        if {$k % 2} {
+            lappend specs [list RSR$k r2p85 2.85 25 1 0 $after $before -]
+        } else {
+            lappend specs [list RSR$k r2p85 2.85 25 1 0 $before $after -]
+        }
+    }
+    set y [row rrep$half $y 0 $specs]
+}
 set y [row pcasc $y 0 {{MKA lvt 8 1 12 0 PA vcp ya} {MKB lvt 8 1 12 0 PB vcp yb}} 1]
 set y [row mirror $y 0 {{MMA lvt 8 3 3 1 ya PB VDD} {MMB lvt 8 3 3 1 yb PB VDD}} 1]
 
