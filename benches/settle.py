@@ -11,10 +11,13 @@ import numpy as np
 RAMPS = (("fast", "1 us ramp"), ("slow", "100 us ramp"))
 BAND = 0.01
 SUPPLY_POINT = 0.99
-# Shortest record past the 99 % point that can show a settling time at the limit
-MINIMUM_RECORD = 20e-6
+# Shortest record past the 99 % point. It is twice the settling limit, so that a bias which
+# never starts or never settles, reported as the whole record past that point, fails the row.
+MINIMUM_RECORD = 40e-6
 # A started output carries at least this much; below it the reference point is the dead state
 MINIMUM_CURRENT = 1e-9
+# Design currents of the bias outputs
+DESIGN_CURRENTS = (("ib1", 10e-6), ("ib2", 10e-6), ("ibd1", 1e-6), ("ibd2", 1e-6))
 OPERATING_POINT = "startup_op.txt"
 TRANSIENT = "startup_tran.txt"
 
@@ -55,13 +58,11 @@ def crossing(time, values, level):
     return time[index - 1] + fraction * (time[index] - time[index - 1])
 
 
-def last_exit(time, values, reference, label, ramp):
-    """Time at which values enter the band about reference for the last time."""
+def last_exit(time, values, reference):
+    """Time at which values enter the band about reference for the last time, or None."""
     error = np.abs(values - reference) - BAND * abs(reference)
     if error[-1] > 0:
-        raise SettleError(
-            f"{label} ends at {values[-1] * 1e6:.4g} uA on the {ramp}, outside +-1 % of "
-            f"its started value {reference * 1e6:.4g} uA")
+        return None
     outside = np.nonzero(error > 0)[0]
     if len(outside) == 0:
         return time[0]
@@ -70,10 +71,9 @@ def last_exit(time, values, reference, label, ramp):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def settle_time(point, record, name, ramp):
-    """Settling time in seconds of every output on one ramp."""
+def supply_point(point, record, name, ramp):
+    """Time at which the ramp's supply reaches 99 % of its final value."""
     supply = f"v(vdd_{name})"
-    prefix = f"i(vsense_{name}_"
     if "time" not in record or supply not in record or supply not in point:
         raise SettleError(f"the {ramp}'s supply {supply} or the time is not recorded")
     time = record["time"]
@@ -86,29 +86,71 @@ def settle_time(point, record, name, ramp):
     if time[-1] - reached < MINIMUM_RECORD:
         raise SettleError(f"the {ramp} is recorded for only {(time[-1] - reached) * 1e6:.3g} us "
                           "past its 99 % point")
+    return reached
+
+
+def settle_time(point, record, name, ramp):
+    """Settling time in seconds of every output on one ramp, and whether all settled.
+
+    An output that ends outside its band, or whose started value is the dead state, never
+    settled: it counts as the whole record past the 99 % point.
+    """
+    prefix = f"i(vsense_{name}_"
+    reached = supply_point(point, record, name, ramp)
+    time = record["time"]
     outputs = sorted(key for key in record if key.startswith(prefix))
     if not outputs:
         raise SettleError(f"no output of the {ramp} is recorded")
     latest = time[0]
+    settled = True
     for output in outputs:
         label = output[len(prefix):].rstrip(")")
         if output not in point:
             raise SettleError(f"{label} on the {ramp} has no started value")
         reference = point[output][-1]
         if abs(reference) < MINIMUM_CURRENT:
-            raise SettleError(f"{label} on the {ramp} carries {reference:.3g} A at the "
-                              "reference point, which is not the started state")
-        latest = max(latest, last_exit(time, record[output], reference, label, ramp))
-    return max(0.0, latest - reached)
+            print(f"* {label} on the {ramp} carries {reference:.3g} A at the reference point, "
+                  "which is not the started state")
+            latest, settled = time[-1], False
+            continue
+        entered = last_exit(time, record[output], reference)
+        if entered is None:
+            print(f"* {label} ends at {record[output][-1] * 1e6:.4g} uA on the {ramp}, outside "
+                  f"+-1 % of its started value {reference * 1e6:.4g} uA")
+            latest, settled = time[-1], False
+            continue
+        latest = max(latest, entered)
+    return max(0.0, latest - reached), settled
+
+
+def current_error(record, name, ramp):
+    """Worst relative error in percent of the bias outputs' final currents on one ramp."""
+    worst = 0.0
+    for label, design in DESIGN_CURRENTS:
+        output = f"i(vsense_{name}_{label})"
+        if output not in record:
+            raise SettleError(f"{label} on the {ramp} is not recorded")
+        final = abs(record[output][-1])
+        error = abs(final / design - 1) * 100
+        print(f"* {label} on the {ramp}: {final * 1e6:.4g} uA, {error:.2f} % from "
+              f"{design * 1e6:.3g} uA")
+        worst = max(worst, error)
+    return worst
 
 
 def main(directory):
     point = read_table(pathlib.Path(directory) / OPERATING_POINT)
     record = read_table(pathlib.Path(directory) / TRANSIENT)
-    results = [(ramp, settle_time(point, record, name, ramp)) for name, ramp in RAMPS]
-    for ramp, seconds in results:
-        print(f"* {ramp}: every output within +-1 % {seconds * 1e6:.3f} us after 99 % of VDD")
+    results = [(ramp, *settle_time(point, record, name, ramp), current_error(record, name, ramp))
+               for name, ramp in RAMPS]
+    for ramp, seconds, settled, error in results:
+        if settled:
+            print(f"* {ramp}: every output within +-1 % {seconds * 1e6:.3f} us after 99 % of VDD")
+        else:
+            print(f"* {ramp}: not settled; the record's {seconds * 1e6:.3f} us past 99 % of VDD "
+                  "count as its settling time")
         print(f"settle_us = {seconds * 1e6:.4g}")
+        print(f"current_error_pct = {error:.4g}")
 
 
 if __name__ == "__main__":
