@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {MASCAL bias} -300 -620 0 0 0.4 0.4 {}
-T {Beta multiplier: 2 uA a branch at tt.
-gm of M1 is set by R1 alone (constant gm), so the
-currents move -26 % (ss, -40 C) to +46 % (ff, 125 C).} -300 -560 0 0 0.2 0.2 {}
+T {Beta multiplier: 2 uA a branch at tt, M1 and M2 in moderate inversion.
+On a poly resistor the current rose about 0.2 %/K and moved -25 % (ss, -40 C)
+to +47 % (ff, 125 C). R1 is n+ diffusion, whose +0.14 %/K cancels most of
+that: -8 % (ss, -40 C) to +13 % (ff, 125 C).} -300 -580 0 0 0.2 0.2 {}
 T {Self-biased cascodes: R2 and R3 drop 0.2 V,
 which holds every mirror V_DS and keeps the
 outputs within 0.7 % over 1.62-1.98 V.} 700 -560 0 0 0.2 0.2 {}
@@ -40,7 +41,8 @@ C {devices/lab_pin.sym} 80 -400 0 0 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l3 lab=head1}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l4 lab=VDD}
 
-T {cascode, same size} 130 -300 0 0 0.15 0.15 {}
+T {cascode, same size as M7 so both
+share one bin and one V_SD} 130 -310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -250 0 0 {name=M8
 L=4
 W=5
@@ -71,12 +73,13 @@ C {devices/lab_pin.sym} 300 -130 0 1 {name=l9 lab=ncas}
 C {devices/lab_pin.sym} 300 -70 0 1 {name=l10 lab=nbias}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l11 lab=VSS}
 
-T {cascode over M1} 130 -80 0 0 0.15 0.15 {}
+T {cascode over M1, same four units,
+so its foot matches the outputs' feet} 130 -110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -50 0 0 {name=M3
 L=4
 W=2
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -91,14 +94,15 @@ C {devices/lab_pin.sym} 80 -50 0 0 {name=l13 lab=ncas}
 C {devices/lab_pin.sym} 120 -20 0 1 {name=l14 lab=foot1}
 C {devices/lab_pin.sym} 120 -50 0 1 {name=l15 lab=VSS}
 
-T {unit 2/4, two in parallel: 1 uA a unit,
-moderate inversion (V_GS ~0.68 V at tt);
-length for output resistance} 130 140 0 0 0.15 0.15 {}
+T {unit 2/4, four in parallel: 0.5 uA a unit,
+V_GS ~0.63 V at tt. Two units (1 uA each) left
++23 % at ss, -40 C with low passives, four +19 %;
+length for output resistance and matching} 130 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M1
 L=4
 W=2
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -114,6 +118,9 @@ C {devices/lab_pin.sym} 120 130 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l19 lab=VSS}
 
 T {mirror, branch 2 (diode side)} 530 -470 0 0 0.2 0.2 {}
+T {same as M7: 1:1 mirror} 530 -445 0 0 0.15 0.15 {}
+T {cascode, same as M8} 530 -300 0 0 0.15 0.15 {}
+T {cascode over M2, K units like M2} 530 -100 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=M5
 L=4
 W=5
@@ -167,7 +174,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 500 -50 0 0 {name=M4
 L=4
 W=2
 nf=1
-mult=8
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -182,12 +189,13 @@ C {devices/lab_pin.sym} 480 -50 0 0 {name=l32 lab=ncas}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=l33 lab=foot2}
 C {devices/lab_pin.sym} 520 -50 0 1 {name=l34 lab=VSS}
 
-T {K = 4: eight units against M1's two} 530 140 0 0 0.15 0.15 {}
+T {K = 4: sixteen units against M1's four;
+a larger K gained under 2 % at the corners} 530 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M2
 L=4
 W=2
 nf=1
-mult=8
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -202,12 +210,15 @@ C {devices/lab_pin.sym} 480 100 0 0 {name=l36 lab=nbias}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l37 lab=degen}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l38 lab=VSS}
 
-T {33 kohm: 2 uA a branch at tt,
-about 68 mV across it} 730 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 700 250 0 0 {name=R1
-W=0.35
-L=33
-model=res_high_po
+T {n+ diffusion 0.42/105.3, ~29 kohm: 2 uA a branch
+at tt, 58 mV across it. +0.14 %/K against the
+multiplier's rise. Minimum width: the diffusion's
+width bias there tracks the FET corner and offsets
+M1 and M2's spread (1.0 um wide: +21 % at ff, 125 C)} 730 210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_generic_nd.sym} 700 250 0 0 {name=R1
+W=0.42
+L=105.3
+model=res_generic_nd
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 700 220 0 1 {name=l39 lab=degen}
@@ -257,14 +268,14 @@ C {devices/lab_pin.sym} 980 -250 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l48 lab=start}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l49 lab=VDD}
 
-T {sense: sinks 2 uA once running,
-six times the pull-up, so start falls
-to ~10 mV} 1030 -110 0 0 0.15 0.15 {}
+T {sense, four units like M1: sinks 2 uA once
+running, four to six times the pull-up, so start
+falls to 5-17 mV and the kick is off} 1030 -120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=M11
 L=4
 W=2
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -279,8 +290,9 @@ C {devices/lab_pin.sym} 980 -50 0 0 {name=l51 lab=nbias}
 C {devices/lab_pin.sym} 1020 -20 0 1 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 1020 -50 0 1 {name=l53 lab=VSS}
 
-T {kick: pulls the PMOS gates down
-while nbias is low} 1030 140 0 0 0.15 0.15 {}
+T {kick 1/0.5: pulls the PMOS gates down
+while nbias is low; short and wide, so it
+overrides the 2 uA PMOS diode} 1030 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M12
 L=0.5
 W=1
@@ -301,7 +313,8 @@ C {devices/lab_pin.sym} 1020 130 0 1 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l57 lab=VSS}
 
 T {outputs: sink, cascoded} 1430 -470 0 0 0.2 0.2 {}
-T {Ten units each: 10 uA at tt into an op-amp's IB diode.
+T {Twenty units each, M1's unit: 10 uA at tt into an op-amp's IB diode.
+Cascodes of the same units on ncas, so each foot sits at M1's foot.
 Compliance ~0.3 V (foot ~0.17 V, cascode V_DS,sat ~0.1 V).
 m groups share one mismatch draw scaled by 1/sqrt(m),
 which is the spread of the group's sum.} 1430 -455 0 0 0.15 0.15 {}
@@ -309,7 +322,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 -50 0 0 {name=M14
 L=4
 W=2
 nf=1
-mult=10
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -327,7 +340,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M13
 L=4
 W=2
 nf=1
-mult=10
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -346,7 +359,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1700 -50 0 0 {name=M16
 L=4
 W=2
 nf=1
-mult=10
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -364,7 +377,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M15
 L=4
 W=2
 nf=1
-mult=10
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -379,13 +392,14 @@ C {devices/lab_pin.sym} 1680 100 0 0 {name=l71 lab=nbias}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l73 lab=VSS}
 
-T {One unit each: 1 uA at tt into a trim DAC's
-reference diode (its pin sits near 0.4 V at ss, -40 C)} 2030 -140 0 0 0.15 0.15 {}
+T {Two units each, M1's unit, and cascodes of the same:
+1 uA at tt into a trim DAC's reference diode
+(its pin sits near 0.4 V at ss, -40 C)} 2030 -150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -50 0 0 {name=M18
 L=4
 W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -403,7 +417,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=M17
 L=4
 W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -422,7 +436,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2300 -50 0 0 {name=M20
 L=4
 W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -440,7 +454,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=M19
 L=4
 W=2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -456,7 +470,7 @@ C {devices/lab_pin.sym} 2320 130 0 1 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 2320 100 0 1 {name=l89 lab=VSS}
 
 T {wire-load estimates: the two gate lines
-run ~300 um to the four outputs} -270 240 0 0 0.15 0.15 {}
+run ~300 um to the four outputs, ~0.3 fF/um} -270 240 0 0 0.15 0.15 {}
 C {devices/capa.sym} -200 320 0 0 {name=Cwire_nbias
 m=1
 value=0.1p
