@@ -100,3 +100,34 @@ Findings).
      - Medium
      - Ten more cycles in normal mode before DONE (75 cycles in all, limit 100).
      - cal reads the offset at the DONE edge.
+
+Review of stages 2 and 3
+------------------------
+
+A later review read the plan's stage 2 and 3 against the built channel and found T1 to T8.
+The start-up finding is kept below; the others belong to the op-amp, the trim DAC, the
+layout and the model, and are listed with their runs in the project's review table as they
+are handled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T3
+     - No start-up fault could fail bias_settle. A start-up that never lets go
+       moves the operating point and the transient alike, so the settling time
+       stays near 10 us; an injection cut off leaves the bias dead, and the
+       settling script stopped with no figure, which is no catch.
+     - High
+     - The settling script prints the record's length past the 99 % point for a
+       bias that never starts or never settles, and fails only on a missing or
+       garbled record. A project row, bias_current, holds each bias output within
+       25 % of its design current at every corner, and the planted start-up fault
+       is aimed at it.
+     - signoff's fault check on the planted start-up fault; startup at every
+       corner; tests/test_settle.py.

@@ -33,7 +33,7 @@ successive-approximation FSM sets a 9-bit current trim word for each op-amp.
 |---|---|---|
 | mascal_opamp | xschem/mascal_opamp.sch | two-stage Miller op-amp; input pair of 24 pfet_01v8_lvt units a side, folded first stage, CAL opens Cc, EQ shorts PA to PB |
 | mascal_trimdac | xschem/mascal_trimdac.sch | 9-bit binary-weighted PMOS current steering into TA/TB, LSB divider, power-up clamp |
-| mascal_bias | xschem/mascal_bias.sch | cascoded beta multiplier on res_high_po with a start-up that turns itself off, four outputs |
+| mascal_bias | xschem/mascal_bias.sch | cascoded beta multiplier on an n+ diffusion resistor, whose temperature coefficient cancels most of the multiplier's, with a start-up that turns itself off, four outputs |
 | mascal_latch | xschem/mascal_latch.sch | StrongARM latch with kickback dummies, NOR SR latch, output buffer |
 | mascal_tgate | xschem/mascal_tgate.sch | transmission gate with its own inverter |
 | mascal_rnet | xschem/mascal_rnet.sch | R1-R4 of both networks, 19:1 from one res_high_po unit each, interdigitated with dummies |
@@ -58,27 +58,35 @@ DONE when either word ended at 0 or 511.
 ## Results
 
 Every figure below is on the schematic view (xschem netlists with junction areas and
-wire-load estimates). Each comes from one run of `signoff sim signoff/mascal.toml BENCH
---corner CORNER` (25 December 2026), one bench at one corner, and the offset, cycle and CMRR
-rows over the 8 fixed mismatch seeds. No block is drawn yet, so no figure is extracted. The
+wire-load estimates), from the run named under the table (25 December 2026), with the offset,
+cycle and CMRR rows over the 8 fixed mismatch seeds. One bench at one corner is run with
+`signoff sim signoff/mascal.toml BENCH --corner CORNER`. No block is drawn yet, so no figure is extracted. The
 corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
 (1.98 V, 125 C).
 
 | row (specification) | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| function: gain of the calibrated channel, 1 kHz transient | 25.6-26.4 dB | 26.016 | 26.016 | 26.012 | 25.981 | tran |
-| gain, 10 Hz to 10 kHz | 25.6-26.4 dB | 26.010-26.016 | 26.004-26.016 | 26.005-26.014 | 25.976-25.983 | ac |
-| noise at 10 kHz, worst of trim words 256, 0 and 511 | ≤ 20 nV/rtHz | 13.24 | 12.88 | 15.81 | 19.89 | noise |
-| offset after calibration, worst of 8 seeds | ≤ 250 uV | 56.6 | 57.2 | 60.7 | 178.5 | cal |
+| function: gain of the calibrated channel, 1 kHz transient | 25.6-26.4 dB | 26.016 | 26.016 | 26.011 | 25.999 | tran |
+| gain, 10 Hz to 10 kHz | 25.6-26.4 dB | 26.010-26.016 | 26.008-26.016 | 26.005-26.014 | 25.994-26.000 | ac |
+| noise at 10 kHz, worst of trim words 256, 0 and 511 | ≤ 20 nV/rtHz | 13.24 | 12.28 | 15.71 | 15.15 | noise |
+| offset after calibration, worst of 8 seeds | ≤ 250 uV | 94.7 | 87.2 | 98.9 | 369.9 (missed) | cal |
 | calibration cycles, worst of 8 seeds | ≤ 100 | 74.5 | 74.5 | 74.5 | 74.5 | cal |
-| phase margin of A1 in its loop | ≥ 55° | 64.1 | 56.7 | 59.9 | 64.3 | stab |
-| phase margin of A2 in its loop | ≥ 55° | 92.1 | 92.8 | 92.7 | 90.3 | stab |
-| bias settling, worse of the 1 us and 100 us ramps | ≤ 20 us | 10.3 | 12.5 | 9.5 | 7.6 | startup |
-| CMRR at 1 kHz with each seed's trim words, worst of 8 seeds | ≥ 60 dB | 69.5 | | | | cmrr |
-| supply current after calibration | ≤ 0.7 mA | 0.523 | | | | tran |
-| noise at 10 Hz (stretch) | ≤ 150 nV/rtHz | 222.9 | 236.6 | 232.4 | 329.7 | noise |
+| phase margin of A1 in its loop | ≥ 55° | 64.3 | 51.0 (missed) | 57.6 | 41.4 (missed) | stab |
+| phase margin of A2 in its loop | ≥ 55° | 92.1 | 93.3 | 92.9 | 89.4 | stab |
+| bias settling, worse of the 1 us and 100 us ramps | ≤ 20 us | 9.99 | 10.79 | 9.24 | 8.61 | startup |
+| bias outputs against their design currents, worst (project row) | ≤ 25 % | 0.07 | 7.69 | 11.54 | 12.91 | startup |
+| CMRR at 1 kHz with each seed's trim words, worst of 8 seeds | ≥ 60 dB | 70.6 | | | | cmrr |
+| supply current after calibration | ≤ 0.7 mA | 0.520 | | | | tran |
+| noise at 10 Hz (stretch) | ≤ 150 nV/rtHz | 214.1 | 219.6 | 224.1 | 223.8 | noise |
 | THD at 1 Vpp out (stretch) | ≤ -70 dBc | -97.8 | | | | tran |
 | CMRR with the trim words at opposite ends (project row) | ≥ 60 dB | 65.2 | | | | cmrr |
+
+The figures come from one run of every row, the clean run of `signoff run
+signoff/mascal.toml --only faults -j 2`, after the bias moved to its n+ diffusion resistor.
+That change holds the bias outputs within -8 to +13 % of their design currents, and costs
+A1's phase margin at ss_cold and ff_hot, where the op-amp's compensation relied on the
+earlier bias's current (-25 % and +47 %); with the new mismatch draws the offset at ff_hot
+misses on one seed. Both rows are pending for the op-amp's resizing.
 
 The model, the logic's bench and flow rows, and every extracted figure, are not built yet.
 At 10 Hz the noise rises at the ends of the trim range (115 nV/rtHz at mid-code at tt), a

@@ -33,6 +33,54 @@ corners. Fix: widths moved off the boundary.
 subcircuit instance can be dropped silently by ngspice. Fix: units are separate instances, and the
 kit devices carry `mult=1`.
 
+**Bias current out of its band over the corners.** The beta multiplier's reference resistor was
+res_high_po, whose body rises only 0.05 %/K. The multiplier's current rises with temperature
+(about 0.2 %/K here, between the weak-inversion T/R and the strong-inversion T^1.5/R^2), and
+the passives' corner moves it the same way at the signed-off ends, so the outputs read 25.2 %
+low at ss_cold and 47.2 % high at ff_hot against their design currents (the startup bench's
+current_error_pct). Four tries, each an operating point of the bias alone under the bias
+bench's loads at the four corners and the four crossings, in scratch decks on the sign-off's
+model headers; try 4 was then run with the bias and startup benches themselves:
+
+| try | reference resistor, M1 : M2 units | worst of the four corners | worst crossing |
+|---|---|---|---|
+| first cut | res_high_po 0.35/33, 2 : 8 | -25.2 % ss_cold, +47.2 % ff_hot | +46.5 % ff_low_hot |
+| 1 | n+ diffusion 0.42/124, 2 : 8 | -7.5 % ss_cold, +12.9 % ff_hot | +23.2 % ss_passives_low |
+| 2 | half res_high_po, half n+ diffusion, 4 : 16 | -17.6 % ss_cold, +27.6 % ff_hot | +27.2 % ff_low_hot |
+| 3 | n+ diffusion 0.7, 1.0 and 2.0 um wide, 4 : 16 | +18.5, +21.4 and +24.9 % ff_hot | +18.1, +21.0 and +24.5 % ff_low_hot |
+| 4 | n+ diffusion 0.42/105.3, 4 : 16 | -7.7 % ss_cold, +12.9 % ff_hot | +18.9 % ss_passives_low |
+
+Fix: try 4. The n+ diffusion resistor (res_generic_nd, +0.14 %/K, and it keeps its
+coefficient in ngspice) cancels most of the rise. At its minimum width its width bias follows
+the FET corner, which offsets M1 and M2's own process spread, so wider resistors did worse.
+Four units in M1 (0.5 uA a unit, moderate inversion) make the current depend less on the
+transistors' corner than two units did; the outputs and the start-up's sense device were
+doubled in units to keep 10 uA, 1 uA and the 2 uA sense current. The other kit resistors gave
+no better coefficient: res_generic_po has +0.09 %/K, res_generic_pd +0.13 %/K with a wider
+corner spread (±16 % against ±10 %), res_iso_pw gave no sensible resistance in an operating
+point in ngspice, and res_xhigh_po loses its coefficient there.
+
+**A1's phase margin lost with the corrected bias (open).** With the bias on its n+ diffusion
+resistor the whole specification was run on the schematic once (the clean run of the fault
+check). A1's phase margin fell to 51.0° at ss_cold and 41.4° at ff_hot (56.7° and 64.3°
+before). The op-amp's nulling resistor is res_high_po and was sized against 1/gm of its
+second stage with the earlier bias, whose current followed that same resistor (7.5 uA at
+ss_cold, 14.7 uA at ff_hot). A1's loop bench with an ideal reference current gives 55° at
+ff_hot only from 13.5 uA up, and at ss_cold only up to 8.4 uA; at ff_hot that lies outside
+the 25 % that bias_current allows, so no bias current within the row keeps the margin. Not
+fixed yet: the op-amp's compensation is being resized, and pm_a1 stands in the pending list.
+
+**Offset at ff_hot over a new mismatch set (open).** The same run read 369.9 uV after
+calibration for sample 2 at ff_hot, over the 250 uV limit. R1 used to be res_high_po, whose
+head and body each draw a mismatch value; the n+ diffusion resistor draws none, so every
+later device draws a different value and the 8 seeds form a new set. Sample 2 is now the
+worst at every corner (94.7, 87.2 and 98.9 uV at tt, ss_cold and ss_hot), and with R1
+shortened to L = 84 in the built netlist, so that the bias gave its earlier 14.7 uA at ff_hot,
+`cal` at ff_hot over the 8 seeds still read 368.3 uV for it, so the bias's current is not
+the cause. The op-amp's systematic offset at ff_hot (about
+-130 uV, see Calibration left up to 349 uV at ff_hot) leaves too little margin for this
+sample. Not fixed yet: offset stands in the pending list for the op-amp's corner work.
+
 **Trapezoidal integration error after the fast ramp.** The start-up bench showed a slowly
 decaying error of microamperes in the sense sources' currents after the 1 us ramp, which read as
 a bias still settling. Fix: the start-up bench uses Gear integration.
@@ -136,6 +184,16 @@ the input, and the nominal channel reads 132 uV there. With the reworked trim DA
 reference, filtered gate line, clamp on the reference) the 8 seeds read −31 to −178 uV at
 ff_hot; which of those changes moved the spread was not run apart. The systematic part stays
 for the op-amp's corner work.
+
+**A dead bias stopped the startup bench without a figure.** The settling script exited with an
+error when an output ended outside its band or its reference point was the dead state, so a
+start-up fault crashed the bench and failed no row. A start-up that never lets go moves the
+reference point and the transient alike, so bias_settle cannot see it either. Fix: the script
+prints the record's length past the 99 % point as the settling time of such a ramp (61 us on
+the 100 us ramp, 159 us on the 1 us ramp, against the 20 us limit) and exits non-zero only
+for a missing or garbled record. It also prints the worst error of the four bias outputs
+against their design currents after each ramp, which the project row bias_current holds
+within 25 %.
 
 ## Tools
 

@@ -2,6 +2,7 @@
 
 The plan was reviewed before any circuit existed (the design review of the plan, findings R1
 to R7), and again by reading it against the specification (second round, cases S1 to S3).
+The review of stages 2 and 3 added T1 to T8; T3, the start-up fault, is handled here.
 The findings and fixes are kept in the design review document (Design review of the plan).
 This table gives, for each finding, the run that shows it handled in the circuit and its
 result, or why it is still open.
@@ -19,10 +20,11 @@ at one corner. Mismatch runs use the 8 fixed seeds.
 | R3 | `cal` at tt (reset released at the end of the 1 us ramp) and `cal_late` at tt (reset held to 200 us) | both end with trim words 255 and 255, 74.5 cycles after release, offset 24.0 uV | handled |
 | R4 | `cal` over 8 seeds at tt, ss_cold and ss_hot: ripple of O1 while A2 is trimmed and of OUT while A1 is | O1 spans 262-1369 mV at 1.00-1.27 reversals a microsecond, OUT 112-699 mV at 0.60-1.40 (all three corners); nominal tt 173 and 302 mV at 1.73 and 1.00. Both nodes follow the EQ and STROBE cadence of two events a microsecond; an oscillation of the loop (above 4 MHz) would read 8 or more. Both op-amps stay in calibration for the whole search, so every word is taken with the other op-amp held in calibration | handled |
 | R5 | `dac` at tt, ss_cold, ss_hot, ff_hot | step 17.7, 15.4, 19.8, 21.1 uV (≤ 30 at ss_hot); range ±4.57, ±4.09, ±5.29, ±5.50 mV (≥ ±4 at ss_cold) | handled; the trimmed offset's drift over temperature is for the datasheet |
-| R6 | `startup` at every corner, 1 us and 100 us ramps | tt 10.27 and 0 us, ss_cold 12.52 and 0, ss_hot 9.54 and 0, ff_hot 7.61 and 0 (limit 20) | handled; the planted start-up fault is not built yet |
+| R6 | `startup` at every corner, 1 us and 100 us ramps | tt 9.99 and 0 us, ss_cold 10.79 and 0, ss_hot 9.24 and 0, ff_hot 8.61 and 0 (limit 20), with the bias on its n+ diffusion resistor (before it 10.27, 12.52, 9.54 and 7.61 on the 1 us ramp); the four crossings 8.80 to 10.03 us (see Bias over the corners and crossings) | handled; the planted start-up fault is caught (T3) |
 | R7 | `noise` at tt | 12.6 nV/rtHz at 10 kHz at mid-code (white region) | handled, see below |
 | S1 | `startup` at every corner; `tests/test_settle.py` | the band is ±1 % about the started bias's currents from a separate operating point; a record that ends outside it, or a reference in the dead state, fails the run | fixed |
 | S2 | `cmrr` over 8 seeds at tt; `cmrr` and `noise` at every corner | CMRR with each seed's own trim words 69.5-73.0 dB at tt; with the words at opposite ends 65.2 (tt), 65.5 (ss_cold), 64.0 (ss_hot), 43.3 dB (ff_hot, 54.4 at mid-code); noise at 10 kHz at trim words 0 or 511 13.24, 12.88, 15.81, 19.89 nV/rtHz against 12.57, 12.02, 15.20, 18.95 at mid-code | fixed at tt, where the specification holds CMRR; the low CMRR at ff_hot is open for the corner work |
+| T3 | `signoff run signoff/mascal.toml --only faults -j 2` with the fault startup_never_releases (pull-up M9 and M10 at L = 1.6 instead of 16); `startup` at every corner; `tests/test_settle.py` | caught: `caught by spec:bias_current: 248.4 % (at most 25) at ff_hot; 6 values from 7.692 to 248.4, 4 outside` (`PASS faults 1 of 1 items passed, 3656 s`). With the fault the outputs end 1.8 to 2.4 times their design currents at tt and 2.5 to 3.5 times at ff_hot, and bias_settle fails there too (159 and 61 us, the records past the 99 % points); at ss_cold and ss_hot the start-up still lets go and the figures equal the clean ones. The faulted copy ran bias_current alone in 191 s; the whole check took 61 minutes on 2 cores, because it runs every row of the specification on the clean project as its baseline. A dead or unsettled bias now prints the record past the 99 % point instead of stopping the bench | handled |
 | S3 | `cal` at every corner over 8 seeds | DONE rises 74.5 cycles after release; offset read at the DONE edge: at most 56.6 (tt), 57.2 (ss_cold), 60.7 (ss_hot), 178.5 uV (ff_hot) | fixed; the ff_hot margin is thin (see below) |
 
 ## Notes on the findings
@@ -66,3 +68,69 @@ sits 81-102 mV off balance (`opamp_op` at ff_hot), which the first stage's gain 
 about 130 uV at the input. The corner work on the op-amp is to remove it (second stage sized
 so that the first stage sits at balance under A1's load at every corner, or more first-stage
 gain).
+
+## Bias over the corners and crossings
+
+The bias's reference resistor moved from res_high_po to n+ diffusion, with four units in M1
+(Design failures, Bias current out of its band over the corners). Each figure below is from
+one run, before the change (the channel as it stood on main) and after it. IB1 comes from the
+bias block bench, started with `signoff sim signoff/mascal.toml bias --corner CORNER -j 2`.
+The current error and the settling time come from the startup bench, started with `signoff
+sim signoff/mascal.toml startup --corner CORNER -j 2`; the current error is the worst of the
+four outputs after either ramp against 10 uA (IB1, IB2) or 1 uA (IBD1, IBD2), held within
+25 % by the project row bias_current; the settling time is the 1 us ramp's, and the 100 us
+ramp's is 0 at every corner, before and after. The crossings ran once, outside CI, with
+`signoff sim benches/crossings.toml BENCH --corner CORNER -j 2`.
+
+| corner | process, VDD, temperature, passives | IB1 before (uA) | IB1 after (uA) | IBD1 after (uA) | current error before (%) | current error after (%) | settle_us before | settle_us after |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt, 1.80 V, 27 C, typical | 10.06 | 10.01 | 1.001 | 0.59 | 0.07 | 10.27 | 9.99 |
+| ss_cold | ss, 1.62 V, -40 C, high | 7.49 | 9.23 | 0.923 | 25.21 | 7.69 | 12.52 | 10.79 |
+| ss_hot | ss, 1.62 V, 125 C, high | 10.80 | 11.15 | 1.115 | 8.04 | 11.54 | 9.54 | 9.24 |
+| ff_hot | ff, 1.98 V, 125 C, low | 14.72 | 11.29 | 1.129 | 47.22 | 12.91 | 7.61 | 8.61 |
+| ff_low_hot (crossing) | ff, 1.62 V, 125 C, low | 14.65 | 11.25 | 1.124 | 46.53 | 12.46 | 7.58 | 8.80 |
+| ff_high_cold (crossing) | ff, 1.98 V, -40 C, low | 9.95 | 9.15 | 0.915 | 0.60 | 8.52 | 9.37 | 9.46 |
+| ss_passives_low (crossing) | ss, 1.62 V, -40 C, low | 11.12 | 11.89 | 1.189 | 11.14 | 18.87 | 9.44 | 8.86 |
+| ff_passives_high (crossing) | ff, 1.98 V, 125 C, high | 9.93 | 8.89 | 0.889 | 0.70 | 11.10 | 9.76 | 10.03 |
+
+Before the change bias_current failed at ss_cold and ff_hot and at the crossing ff_low_hot.
+After it both bias rows are met at the four corners and at the four crossings, so no crossing
+needs a row of its own. The worst case is the crossing ss_passives_low (slow transistors with
+low passives at -40 C), 18.9 %. The bias's own supply current, outputs excluded, is 4.34 uA
+at tt and 3.89 to 5.00 uA over the corners and crossings (26.4 uA with the four outputs at tt,
+29.8 uA at ff_hot, within the 40 uA budget). The start-up's off current, the pull-up that
+stays on, is 0.34 uA at tt, 0.19 uA at ss and 0.26 to 0.59 uA at ff (under 1 uA). The
+outputs move 0.32 % (IB1) over 1.62 to 1.98 V at tt.
+
+## Channel rows with the corrected bias
+
+The fault check's clean run is a run of every row of the specification on the schematic
+with the corrected bias (`signoff run signoff/mascal.toml --only faults -j 2`, its clean
+baseline in build/signoff/mascal/faults/clean-spec). Its figures, against the ones the project
+published before the change:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | before: tt, ss_cold, ss_hot, ff_hot |
+|---|---|---|---|---|---|---|
+| function (gain, transient) | 25.6-26.4 dB | 26.016 | 26.016 | 26.011 | 25.999 | 26.016, 26.016, 26.012, 25.981 |
+| noise at 10 kHz, worst of three trim words | ≤ 20 nV/rtHz | 13.24 | 12.28 | 15.71 | 15.15 | 13.24, 12.88, 15.81, 19.89 |
+| offset after calibration, worst of 8 seeds | ≤ 250 uV | 94.7 | 87.2 | 98.9 | 369.9 | 56.6, 57.2, 60.7, 178.5 |
+| phase margin of A1 | ≥ 55° | 64.3 | 51.0 | 57.6 | 41.4 | 64.1, 56.7, 59.9, 64.3 |
+| phase margin of A2 | ≥ 55° | 92.1 | 93.3 | 92.9 | 89.4 | 92.1, 92.8, 92.7, 90.3 |
+| CMRR at 1 kHz, worst of 8 seeds (tt) | ≥ 60 dB | 70.6 | | | | 69.5 |
+| supply current (tt) | ≤ 0.7 mA | 0.520 | | | | 0.523 |
+
+The corrected bias moves the op-amps' currents at the corners (-8 % at ss_cold and +13 % at
+ff_hot, where they were -25 % and +47 %), which costs A1's phase margin at ss_cold and
+ff_hot (Design failures, A1's phase margin lost with the corrected bias). The offset at
+ff_hot fails on a new mismatch set, not on the bias's current (Design failures, Offset at
+ff_hot over a new mismatch set). Both rows stand in the pending list for the op-amp's
+resizing. A1's loop bench (`signoff sim signoff/mascal.toml opamp_loop --corner CORNER -j 2`,
+with its ideal reference current stepped in copies of the run's deck, run with ngspice) gives the
+reference current that A1 needs for 55°:
+
+| corner | A1's phase margin against the reference current |
+|---|---|
+| ss_cold | 56.1° at 7.0 uA, 56.9° at 7.5, 56.3° at 8.0, 54.7° at 8.5, 51.3° at 9.2, 46.7° at 10 |
+| ss_hot | 59.1° at 7.0 uA, 66.4° at 8.0, 68.3° at 9.2, 65.2° at 10, 57.6° at 11.2, 52.8° at 12 |
+| ff_hot | 33.1° at 10 uA, 41.7° at 11.3, 46.0° at 12, 52.0° at 13, 55.2° at 13.5, 58.6° at 14, 64.0° at 14.7 |
+
