@@ -128,7 +128,8 @@ kept in the project's review table (MASCAL review table, section Findings).
      - The settling script prints a failing figure for a dead or unsettled bias;
        a project row holds each bias output within 25 % of its design current at
        every corner; the start-up fault is aimed at the row that sees it.
-     - signoff run reports the start-up fault caught.
+     - signoff's fault check reports the planted start-up fault caught by
+       bias_current; startup at every corner; tests/test_settle.py.
    * - T4
      - The model reads the same netlists as the transistor bench, so a circuit slip
        moves both gains alike and the agreement row cannot fail.
