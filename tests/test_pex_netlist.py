@@ -42,12 +42,23 @@ def test_ports_and_capacitors(flat):
     lines = flat.read_text().splitlines()
     assert ".subckt cell VDD VSS G S TA" in lines
     capacitors = [line.split() for line in lines if line.startswith("C")]
-    assert len(capacitors) == 5
+    assert len(capacitors) == 4
     assert ["G", "VDD", "1.5f"] in [words[1:] for words in capacitors]
     assert ["VDD", "VSS", "3.25f"] in [words[1:] for words in capacitors]
+    assert ["G", "VSS", "2.2f"] in [words[1:] for words in capacitors]
 
 
-@pytest.mark.parametrize("source", ["pex_garbled.spice", "pex_missing.spice"])
+def test_pairs_summed_and_negative_sums_dropped(tmp_path):
+    output = tmp_path / "cell.spice"
+    assert run(CASES / "pex_parallel.spice", output).returncode == 0
+    capacitors = [line.split()[1:] for line in output.read_text().splitlines() if line.startswith("C")]
+    assert ["G", "VSS", "2.5f"] in capacitors
+    assert ["TA", "VSS", "0.4f"] in capacitors
+    assert ["S", "VDD", "1f"] in capacitors
+    assert len(capacitors) == 3
+
+
+@pytest.mark.parametrize("source", ["pex_garbled.spice", "pex_missing.spice", "pex_bad_value.spice"])
 def test_bad_input_fails(tmp_path, source):
     result = run(CASES / source, tmp_path / "cell.spice")
     assert result.returncode != 0

@@ -9,6 +9,8 @@ from pathlib import Path
 # A kit device as Magic writes it: name, nodes, model, parameters
 KIT_MODEL = re.compile(r"sky130_fd_pr__\w+")
 MERGED = re.compile(r"(?i)^m=(\d+)$")
+FARADS = re.compile(r"(?i)^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum])?$")
+SCALE = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6}
 
 
 class Garbled(Exception):
@@ -73,6 +75,22 @@ def unmerged(words):
     return kept + [f"mult={count}", f"m={count}"]
 
 
+def farads(word):
+    match = FARADS.match(word)
+    if not match:
+        raise Garbled(f"a capacitance that is not a number: {word}")
+    return float(match[1]) * SCALE[match[2] and match[2].lower()]
+
+
+def summed(capacitors):
+    """One capacitor for each pair of nodes. Magic's hierarchical extraction splits a pair's
+    capacitance between a cell and its parent, and the parent's share can be negative."""
+    pairs = {}
+    for a, b, value in capacitors:
+        pairs[(a, b)] = pairs.get((a, b), 0.0) + farads(value)
+    return [(a, b, total) for (a, b), total in sorted(pairs.items()) if total > 0]
+
+
 def node_word(node):
     return re.sub(r"\W", "_", node)
 
@@ -105,7 +123,7 @@ def flatten(cells, name, nodes, prefix, lines):
                 raise Garbled(f"the capacitor {words[0]} is not 'C a b value'")
             a, b = sorted((inner(positional[0]), inner(positional[1])))
             if a != b:
-                lines.append(f"C {a} {b} {positional[2]}")
+                lines.append(("C", a, b, positional[2]))
         else:
             raise Garbled(f"an element that Magic's capacitance extraction does not write: {words[0]}")
 
@@ -132,7 +150,7 @@ def main():
         lines = []
         top_ports = cells[args.cell][0]
         flatten(cells, args.cell, {port: port for port in top_ports}, "", lines)
-        nodes = {w for line in lines for w in line.split()[1:] if "=" not in w}
+        nodes = {w for line in lines for w in (line.split()[1:] if isinstance(line, str) else line[1:3]) if "=" not in w}
         ports = schematic_ports(args.schematic, args.cell)
         missing = [port for port in ports if port not in nodes]
         if missing:
@@ -140,8 +158,12 @@ def main():
     except (OSError, Garbled) as error:
         sys.exit(f"pex_netlist: {args.magic}: {error}")
     # Number the capacitors in a fixed order, since Magic's order varies from run to run
-    devices = sorted(line for line in lines if line[0] in "Xx")
-    capacitors = [f"C{n} {line[2:]}" for n, line in enumerate(sorted(line for line in lines if line[0] == "C"))]
+    devices = sorted(line for line in lines if isinstance(line, str))
+    try:
+        pairs = summed([line[1:] for line in lines if isinstance(line, tuple)])
+    except Garbled as error:
+        sys.exit(f"pex_netlist: {args.magic}: {error}")
+    capacitors = [f"C{n} {a} {b} {total * 1e15:.6g}f" for n, (a, b, total) in enumerate(pairs)]
     lines, devices = devices + capacitors, len(devices)
     header = [f"* {args.cell}, extracted by Magic with parallel devices merged, flattened by tools/pex_netlist.py",
               f"* {devices} devices, {len(lines) - devices} capacitors; generated, not edited",
