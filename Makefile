@@ -44,13 +44,16 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout/$*.tcl wrote no GDS; see build/layout/$*.log"; exit 1; }
 
-# Merged hierarchical extraction, flattened into the netlists that sign-off simulates
+# Merged hierarchical extraction, flattened into the netlists that sign-off simulates.
+# Couplings under 1 fF are left out: about 3 % of the trim DAC's wiring capacitance and
+# 0.3 % of the op-amp's, and about a fifth of the channel's transient time.
+PEX_FLOOR := 1f
 extracted: $(EXTRACTED)
 
 build/pex/%.spice: build/layout/%.gds build/netlist/%.spice tools/pex.tcl tools/pex_netlist.py
 	@mkdir -p build/pex && rm -f build/pex/$*.magic.spice
 	$(MAGIC) tools/pex.tcl $* > build/pex/$*.log 2>&1 < /dev/null
-	python3 tools/pex_netlist.py build/pex/$*.magic.spice $@ --cell $* --schematic build/netlist/$*.spice
+	python3 tools/pex_netlist.py build/pex/$*.magic.spice $@ --cell $* --schematic build/netlist/$*.spice --floor $(PEX_FLOOR)
 
 # Sign-off's checks of the drawn cells
 drc lvs: layout netlist
@@ -82,9 +85,19 @@ mc: netlist rtl layout extracted
 	signoff sim $(CONFIG) cmrr -j $(JOBS) --corner tt --samples 8
 
 # The project's test command: every configuration, on the drawn cells' extracted netlists
+# The configurations run side by side, each into its own log, printed when all have ended:
+# the channel's transients set the time, and the drawn core's checks fit beside them.
 test: netlist rtl rtl-test layout extracted
 	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+	@mkdir -p build/test
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config: log in build/test/$$(basename $$config .toml).log"; \
+	  signoff run $$config -j $(JOBS) > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 signoff: netlist rtl layout extracted
 	signoff run $(CONFIG) -j $(JOBS)
