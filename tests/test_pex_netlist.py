@@ -8,9 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def run(source, output, schematic=CASES / "pex_schematic.spice"):
+def run(source, output, schematic=CASES / "pex_schematic.spice", *more):
     return subprocess.run([sys.executable, str(ROOT / "tools/pex_netlist.py"), str(source), str(output),
-                           "--cell", "cell", "--schematic", str(schematic)], capture_output=True, text=True)
+                           "--cell", "cell", "--schematic", str(schematic), *more], capture_output=True, text=True)
 
 
 def devices(path):
@@ -56,6 +56,20 @@ def test_pairs_summed_and_negative_sums_dropped(tmp_path):
     assert ["TA", "VSS", "0.4f"] in capacitors
     assert ["S", "VDD", "1f"] in capacitors
     assert len(capacitors) == 3
+
+
+def test_floor_leaves_out_small_pairs(tmp_path):
+    output = tmp_path / "cell.spice"
+    result = run(CASES / "pex_parallel.spice", output, CASES / "pex_schematic.spice", "--floor", "0.5f")
+    assert result.returncode == 0
+    capacitors = [line.split()[1:] for line in output.read_text().splitlines() if line.startswith("C")]
+    assert capacitors == [["G", "VSS", "2.5f"], ["S", "VDD", "1f"]]
+    assert "1 pairs under 0.5fF left out, 0.4 fF" in result.stdout
+
+
+def test_garbled_floor_fails(tmp_path):
+    result = run(CASES / "pex_parallel.spice", tmp_path / "cell.spice", CASES / "pex_schematic.spice", "--floor", "one")
+    assert result.returncode != 0
 
 
 @pytest.mark.parametrize("source", ["pex_garbled.spice", "pex_missing.spice", "pex_bad_value.spice"])

@@ -142,6 +142,7 @@ def main():
     parser.add_argument("output", type=Path)
     parser.add_argument("--cell", required=True, help="the top cell")
     parser.add_argument("--schematic", type=Path, required=True, help="the cell's schematic netlist, for its port order")
+    parser.add_argument("--floor", default="0", help="leave out pairs of nodes with less capacitance than this (as 1f)")
     args = parser.parse_args()
     try:
         cells = read(args.magic.read_text())
@@ -160,16 +161,22 @@ def main():
     # Number the capacitors in a fixed order, since Magic's order varies from run to run
     devices = sorted(line for line in lines if isinstance(line, str))
     try:
-        pairs = summed([line[1:] for line in lines if isinstance(line, tuple)])
+        every = summed([line[1:] for line in lines if isinstance(line, tuple)])
+        floor = farads(args.floor)
     except Garbled as error:
         sys.exit(f"pex_netlist: {args.magic}: {error}")
-    capacitors = [f"C{n} {a} {b} {total * 1e15:.6g}f" for n, (a, b, total) in enumerate(pairs)]
+    # Leave out the smallest couplings: each is a node pair that the solver must follow
+    pairs = [(a, b, value) for a, b, value in every if value >= floor]
+    kept, left = sum(c for *_, c in pairs), sum(c for *_, c in every) - sum(c for *_, c in pairs)
+    capacitors = [f"C{n} {a} {b} {c * 1e15:.6g}f" for n, (a, b, c) in enumerate(pairs)]
     lines, devices = devices + capacitors, len(devices)
     header = [f"* {args.cell}, extracted by Magic with parallel devices merged, flattened by tools/pex_netlist.py",
-              f"* {devices} devices, {len(lines) - devices} capacitors; generated, not edited",
+              f"* {devices} devices, {len(lines) - devices} capacitors (node pairs under {args.floor}F left out);"
+              " generated, not edited",
               f".subckt {args.cell} {' '.join(ports)}"]
     args.output.write_text("\n".join(header + lines + [f".ends {args.cell}", ""]))
-    print(f"wrote {args.output}: {devices} devices, {len(lines) - devices} capacitors")
+    print(f"wrote {args.output}: {devices} devices, {len(lines) - devices} capacitors, {kept * 1e15:.0f} fF"
+          f" ({len(every) - len(pairs)} pairs under {args.floor}F left out, {left * 1e15:.1f} fF)")
 
 
 if __name__ == "__main__":
