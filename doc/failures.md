@@ -60,17 +60,20 @@ no better coefficient: res_generic_po has +0.09 %/K, res_generic_pd +0.13 %/K wi
 corner spread (±16 % against ±10 %), res_iso_pw gave no sensible resistance in an operating
 point in ngspice, and res_xhigh_po loses its coefficient there.
 
-**A1's phase margin lost with the corrected bias (open).** With the bias on its n+ diffusion
+**A1's phase margin lost with the corrected bias.** With the bias on its n+ diffusion
 resistor the whole specification was run on the schematic once (the clean run of the fault
 check). A1's phase margin fell to 51.0° at ss_cold and 41.4° at ff_hot (56.7° and 64.3°
 before). The op-amp's nulling resistor is res_high_po and was sized against 1/gm of its
 second stage with the earlier bias, whose current followed that same resistor (7.5 uA at
 ss_cold, 14.7 uA at ff_hot). A1's loop bench with an ideal reference current gives 55° at
 ff_hot only from 13.5 uA up, and at ss_cold only up to 8.4 uA; at ff_hot that lies outside
-the 25 % that bias_current allows, so no bias current within the row keeps the margin. Not
-fixed yet: the op-amp's compensation is being resized, and pm_a1 stands in the pending list.
+the 25 % that bias_current allows, so no bias current within the row keeps the margin. Fix:
+the op-amp's Miller capacitor went from 16 x 34 um to 16 x 42 um units (58 pF) and the
+nulling resistor to 2.85 x 21 (2.5 kohm), chosen by a sweep of both over the four corners
+and the four crossings in `stab` with this bias: at least 73° on the schematic and 71.5°
+extracted, at every corner.
 
-**Offset at ff_hot over a new mismatch set (open).** The same run read 369.9 uV after
+**Offset at ff_hot over a new mismatch set.** The same run read 369.9 uV after
 calibration for sample 2 at ff_hot, over the 250 uV limit. R1 used to be res_high_po, whose
 head and body each draw a mismatch value; the n+ diffusion resistor draws none, so every
 later device draws a different value and the 8 seeds form a new set. Sample 2 is now the
@@ -79,7 +82,8 @@ shortened to L = 84 in the built netlist, so that the bias gave its earlier 14.7
 `cal` at ff_hot over the 8 seeds still read 368.3 uV for it, so the bias's current is not
 the cause. The op-amp's systematic offset at ff_hot (about
 -130 uV, see Calibration left up to 349 uV at ff_hot) leaves too little margin for this
-sample. Not fixed yet: offset stands in the pending list for the op-amp's corner work.
+sample. Fix: A1's first stage put at balance (see Op-amp at corners); the 8 seeds read at
+most 69.5 uV at ff_hot with the extracted op-amp and DAC.
 
 **Trapezoidal integration error after the fast ramp.** The start-up bench showed a slowly
 decaying error of microamperes in the sense sources' currents after the 1 us ramp, which read as
@@ -183,7 +187,7 @@ corners. In normal mode A1 sinks the gain network's current, so at ff_hot its fi
 the input, and the nominal channel reads 132 uV there. With the reworked trim DAC (6-unit
 reference, filtered gate line, clamp on the reference) the 8 seeds read −31 to −178 uV at
 ff_hot; which of those changes moved the spread was not run apart. The systematic part stays
-for the op-amp's corner work.
+for the op-amp's corner work. Fix: see Op-amp at corners, A1's first stage off balance.
 
 **A dead bias stopped the startup bench without a figure.** The settling script exited with an
 error when an output ended outside its band or its reference point was the dead state, so a
@@ -194,6 +198,52 @@ the 100 us ramp, 159 us on the 1 us ramp, against the 20 us limit) and exits non
 for a missing or garbled record. It also prints the worst error of the four bias outputs
 against their design currents after each ramp, which the project row bias_current holds
 within 25 %.
+
+## Op-amp at corners
+
+**A1's first stage off balance.** In normal mode A1 sinks the gain network's 21 uA while A2
+sources 14 uA, and one cell serves both. With a second-stage sink of 32 units (80 uA) A1's
+first stage sat 81-102 mV above balance at ff_hot, which pushed its PMOS cascodes toward
+triode (loaded A0 58 dB) and left about 130 uV of systematic offset. Fix: 44 units (110 uA);
+A1 then sits below balance by a few millivolts at most corners and A2 further below, where
+the NMOS cascodes have room. The cost is 60 uA more supply current (0.580 mA at tt) and a
+harder job for A2's output PMOS at the 1.4 V peak (below).
+
+**Sink replica on a resistor of another width.** With the sink at 44 units, A1's balance still
+spread 42 mV between ss_hot and ff_hot. The mirror's current is the sinks' current less the
+pair's, and the sinks ran 2.5 % apart in their ratio to IB between those corners, because the
+replica's resistor (one 0.69 x 202.4 strip) and the sinks' (2.85 x 25) have heads of other
+widths. Fix: the replica's resistor is 32 units of the sinks' own in series; the spread fell to
+23 mV (9.2, 6.9, -12.8, 10.8 mV at tt, ss_cold, ss_hot, ff_hot).
+
+**Phase margin steep in Rz and in the bias current.** gm1 (1.0-1.2 mS, set by the noise) is
+about twice gm5, so no nulling resistor lies between 1/gm5 and 1/gm1: above the zero, the
+resistor carries gm1·Rz > 1 of loop gain, and the crossing falls where the second stage's
+pole sets the phase. A sweep of Rz showed 45° at ss_hot with 3.1 kohm and 49° at ff_hot with
+1.9 kohm at 37 pF, and the reference current moved the margin from 34° to 80°. Fix: 58 pF and
+2.5 kohm, from a sweep over the eight corners and crossings with the corrected bias.
+
+**Cascode compensation tried.** Cc was moved from PA to TA, the NMOS cascode's source, with
+no nulling resistor (a scratch copy of the netlist). A1's loop then crossed at 14-30 MHz with
+no margin at any corner. TA carries only the cascode's 17 uA, so its impedance (about
+3-5 kohm) is no low-impedance node. Not taken.
+
+**A2's output in triode at the 1.4 V peak (open).** At 1.62 V the 1.4 V peak leaves 0.22 V
+across MP5 while it carries the sink's 104-127 uA and the load's 28 uA; its V_SD,sat is then
+0.26 V at ss_cold and 0.44 V at ss_hot, so `tran` prints V_SD − V_SD,sat of -39 and -222 mV
+there (+75 mV at tt, +156 mV at ff_hot), against the plan's 50 mV. The transient gain holds
+(within 0.007 dB of the small-signal gain), but THD at 1 Vpp is -56.8 dBc at ss_hot. A wider
+MP5 at L = 3 would need about seven times the area for the 50 mV, and its gate capacitance
+would cost A1's margin; a shorter one breaks its ratio with the mirror. An output stage that
+does not carry the whole sink current at the peak (class AB) is the fix; it is not built, and
+the miss stands in the pending list.
+
+**Extracted transient over its time.** tran at tt on the first extracted netlists took 1,423
+CPU seconds against the plan's 1,200. Magic's hierarchical extraction gives a pair of nodes
+several capacitors, some negative, and hundreds of couplings under 1 fF; a cal run with all of
+them took 168 s against 138 s without those under 1 fF and 121 s with none, in runs side by side (118 s on the
+schematic). Fix: tools/pex_netlist.py sums each pair's capacitance and leaves out pairs under
+1 fF (18.6 fF of the op-amp's 7,335 fF, 77.0 fF of the DAC's 2,534 fF); tran at tt took 1,174 s.
 
 ## Op-amp layout
 
@@ -252,8 +302,12 @@ treats any non-zero status as a failure.
 ## Core configuration
 
 **Op-amp's loaded open-loop gain under budget at ff_hot.** The first run of the analog core's
-configuration (`signoff run signoff/mascal_core.toml`, row opamp_a0 from the op-amp's block
-bench) gives 58.1 dB at ff_hot against the plan's 70 dB, on the schematic (72.8 dB at tt,
-73.3 dB at ss_cold). Cause: not analysed here; it is the same corner where A1's first stage
-sits furthest off balance and CMRR is lowest (review table, S2 and the offset note). Fix: open
-for the op-amp's corner work; the row stands in the pending list.
+configuration (row opamp_a0 from the op-amp's block bench) gave 58.1 dB at ff_hot against the
+plan's 70 dB, on the schematic (72.8 dB at tt, 73.3 dB at ss_cold): A1's first stage sat
+81-102 mV off balance there. With the first stage at balance it reads 67.4 dB at ff_hot on the
+schematic and 68.0 dB extracted (75.3, 73.8, 72.1 dB extracted at tt, ss_cold, ss_hot), still
+under the plan's budget; at 125 C the cascodes'
+output resistance sets it, and A1's loop gain at 1 kHz (61 dB at ff_hot) is what the channel
+uses. The configuration's row on the op-amp alone is now its phase margin in each loop from
+its loop bench, the specification's figure for a drawn op-amp; the gain budget's miss stands
+in the pending list.

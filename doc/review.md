@@ -1,40 +1,107 @@
 # MASCAL review table
 
-The plan was reviewed before any circuit existed (the design review of the plan, findings R1
-to R7), and again by reading it against the specification (second round, cases S1 to S3).
-The review of stages 2 and 3 added T1 to T8; T3, the start-up fault, is handled here.
-The findings and fixes are kept in the design review document (Design review of the plan).
-This table gives, for each finding, the run that shows it handled in the circuit and its
-result, or why it is still open.
+The plan was reviewed before any circuit existed (findings R1 to R7), again by reading it
+against the specification (cases S1 to S3), and a third time for closing the corners and
+drawing the core (T1 to T8). The findings and fixes are kept in the design review document
+(Design review of the plan). This table gives, for each finding, the run that shows it
+handled in the circuit and its result, or why it is still open.
 
-Every run below is on the schematic (xschem netlists with junction areas and wire-load
-estimates) unless its row says extracted, started with `signoff sim signoff/mascal.toml BENCH --corner CORNER`, one bench
-at one corner. Mismatch runs use the 8 fixed seeds.
+Unless a row says otherwise, every run below was started with `signoff sim
+signoff/mascal.toml BENCH --corner CORNER`, one bench at a time, on the tree of commit
+18a9803 (25 December 2026), with the op-amp and the trim DAC extracted and the bias, latch,
+switches and network on their schematics. Mismatch runs use the 8 fixed seeds
+(`--samples 8`). "Schematic" marks a run with `--schematic`, or a figure taken before the
+core was drawn.
 
 ## Findings
 
 | id | run | result | status |
 |---|---|---|---|
-| R1 | `op_a1 --corner ss_cold --schematic`: A1 in the channel, bridge common mode 0.549, 0.599, 0.649 V | tail V_DS − V_DS,sat 437, 389, 340 mV; pair unit 718, 767, 816 mV; gm1 0.937, 0.935, 0.933 mS (0.45 % over the range); `stab` pm_a1 56.7° at ss_cold, 64.3° at ff_hot | handled |
-| R2 | `tran` and `ac` at every corner | transient gain at 1 kHz against the small-signal gain: tt 26.016/26.016, ss_cold 26.016/26.016, ss_hot 26.012/26.014, ff_hot 25.981/25.983 dB, all within 0.003 dB; THD at 1 Vpp −97.8 (tt), −82.3 (ss_cold), −66.1 (ss_hot), −74.9 dBc (ff_hot) | gain handled; A2's output PMOS V_DS − V_DS,sat at the peak is not measured yet, and the −66 dBc at ss_hot shows the output stage near its edge there |
-| R3 | `cal` at tt (reset released at the end of the 1 us ramp) and `cal_late` at tt (reset held to 200 us) | both end with trim words 255 and 255, 74.5 cycles after release, offset 24.0 uV | handled |
-| R4 | `cal` over 8 seeds at tt, ss_cold and ss_hot: ripple of O1 while A2 is trimmed and of OUT while A1 is | O1 spans 262-1369 mV at 1.00-1.27 reversals a microsecond, OUT 112-699 mV at 0.60-1.40 (all three corners); nominal tt 173 and 302 mV at 1.73 and 1.00. Both nodes follow the EQ and STROBE cadence of two events a microsecond; an oscillation of the loop (above 4 MHz) would read 8 or more. Both op-amps stay in calibration for the whole search, so every word is taken with the other op-amp held in calibration | handled |
-| R5 | `dac` at tt, ss_cold, ss_hot, ff_hot | step 17.7, 15.4, 19.8, 21.1 uV (≤ 30 at ss_hot); range ±4.57, ±4.09, ±5.29, ±5.50 mV (≥ ±4 at ss_cold) | handled; the trimmed offset's drift over temperature is for the datasheet |
-| R6 | `startup` at every corner, 1 us and 100 us ramps | tt 9.99 and 0 us, ss_cold 10.79 and 0, ss_hot 9.24 and 0, ff_hot 8.61 and 0 (limit 20), with the bias on its n+ diffusion resistor (before it 10.27, 12.52, 9.54 and 7.61 on the 1 us ramp); the four crossings 8.80 to 10.03 us (see Bias over the corners and crossings) | handled; the planted start-up fault is caught (T3) |
-| R7 | `noise` at tt | 12.6 nV/rtHz at 10 kHz at mid-code (white region) | handled, see below |
-| S1 | `startup` at every corner; `tests/test_settle.py` | the band is ±1 % about the started bias's currents from a separate operating point; a record that ends outside it, or a reference in the dead state, fails the run | fixed |
-| S2 | `cmrr` over 8 seeds at tt; `cmrr` and `noise` at every corner | CMRR with each seed's own trim words 69.5-73.0 dB at tt; with the words at opposite ends 65.2 (tt), 65.5 (ss_cold), 64.0 (ss_hot), 43.3 dB (ff_hot, 54.4 at mid-code); noise at 10 kHz at trim words 0 or 511 13.24, 12.88, 15.81, 19.89 nV/rtHz against 12.57, 12.02, 15.20, 18.95 at mid-code | fixed at tt, where the specification holds CMRR; the low CMRR at ff_hot is open for the corner work |
-| T3 | `signoff run signoff/mascal.toml --only faults -j 2` with the fault startup_never_releases (pull-up M9 and M10 at L = 1.6 instead of 16); `startup` at every corner; `tests/test_settle.py` | caught: `caught by spec:bias_current: 248.4 % (at most 25) at ff_hot; 6 values from 7.692 to 248.4, 4 outside` (`PASS faults 1 of 1 items passed, 3656 s`). With the fault the outputs end 1.8 to 2.4 times their design currents at tt and 2.5 to 3.5 times at ff_hot, and bias_settle fails there too (159 and 61 us, the records past the 99 % points); at ss_cold and ss_hot the start-up still lets go and the figures equal the clean ones. The faulted copy ran bias_current alone in 191 s; the whole check took 61 minutes on 2 cores, because it runs every row of the specification on the clean project as its baseline. A dead or unsettled bias now prints the record past the 99 % point instead of stopping the bench | handled |
-| S3 | `cal` at every corner over 8 seeds | DONE rises 74.5 cycles after release; offset read at the DONE edge: at most 56.6 (tt), 57.2 (ss_cold), 60.7 (ss_hot), 178.5 uV (ff_hot) | fixed; the ff_hot margin is thin (see below) |
-| T1, T2 (trim DAC) | `signoff run signoff/mascal_core.toml`; `signoff sim signoff/mascal.toml trimdac` and `dac --corner tt`, extracted and `--schematic` | DAC drawn: DRC (KLayout deck and Magic's full rules) and LVS pass; the merged extraction has 98 device lines against the schematic's 91 (119 devices with mult), with mult = n m = n on the merged ones, and 2,538 fF of wiring (sign-off's flat extraction 2,586 fF); trimdac and dac at tt agree with the schematic to the printed digits (README, "Trim DAC, drawn") | the flow is built; T1's 30-seed op-amp offset run and T2's tran time wait for the drawn op-amp |
-| T2, T6, T8 (op-amp) | `signoff run signoff/mascal_core.toml -j 2`; Magic's flat extraction without merging; `signoff sim signoff/mascal.toml stab` and `opamp_op` at tt, ss_cold, ss_hot, ff_hot and `opamp_ac --corner tt`, extracted and `--schematic` (the schematic without its wire-load estimates) | op-amp drawn: DRC (KLayout deck and Magic's full rules), LVS and PEX pass, the layout fault is caught by LVS. T2: 98 devices on the schematic (77 MOS), 719 in Magic's unmerged extraction (698 MOS fingers), 113 in the merged netlist (92 MOS, 1.19 x the schematic's, eight dummies among them), 6,192 fF of wiring. T6: pm_a1 76.9, 87.8, 73.2, 69.7° extracted against 81.4, 92.7, 75.2, 72.7° on the schematic (tt, ss_cold, ss_hot, ff_hot); pm_a2 90.0-91.6° against 90.2-92.2°. T8: A1's first stage off balance within 0.1 mV of the schematic's at tt and 5.7-7.0 mV at the other corners (A2's within 5.9 mV), every corner and common mode (README, "Op-amp, drawn") | T2's device count and T6, T8 handled on the extracted op-amp; T2's tran time at tt and T1's 30-seed offset run on the extracted view not run here; the op-amp's gain row misses at ff_hot on both views (pending list) |
+| R1 | `opamp_op` at every corner: A1 in its loop at the bridge common mode 0.55, 0.60, 0.65 V | ss_cold: tail V_DS − V_DS,sat 306-403 mV, pair unit 624-722 mV, gm1 1.181-1.190 mS (0.7 % over the range); the pair's least headroom is 161 mV (ff_hot, 0.55 V); `stab` pm_a1 85.0° at ss_cold, 71.5° at ff_hot | handled |
+| R2 | `tran` and `ac` at every corner | transient gain at 1 kHz against the small-signal gain at 1 kHz: tt 26.016/26.017, ss_cold 26.015/26.016, ss_hot 26.007/26.014, ff_hot 26.013/26.013 dB, within 0.007 dB. A2's output PMOS V_SD − V_SD,sat at the 1.4 V peak: +75 mV (tt), −39 (ss_cold), −222 (ss_hot), +156 mV (ff_hot); THD at 1 Vpp −88.7, −72.9, −56.8, −88.4 dBc | gain handled; the output PMOS is in triode at the peak at 1.62 V, so the 30 mV of the finding and the plan's 50 mV are missed at ss_cold and ss_hot (pending list, and Design failures, A2's output in triode at the 1.4 V peak) |
+| R3 | `cal` at tt and `cal_late` at tt (reset held to 200 us), before this stage's changes, schematic | both end with trim words 255 and 255, 74.5 cycles after release, offset 24.0 uV | handled; not rerun since |
+| R4 | `cal` over 8 seeds at every corner: O1 while A2 is trimmed, OUT while A1 is | O1 spans 222-1079 mV at 1.0-3.0 reversals a microsecond, OUT 15-513 mV at 1.0-2.7, over the four corners. Both follow the EQ and STROBE cadence of two events a microsecond; an oscillation of the loop (above 4 MHz) would read 8 or more | handled |
+| R5 | `dac` at every corner | step 18.2, 16.2, 20.1, 20.2 uV (≤ 30 at ss_hot); range ±4.70, ±4.31, ±5.37, ±5.34 mV (≥ ±4 at ss_cold) | handled; the trimmed offset's drift over temperature is for the datasheet |
+| R6 | `startup` at every corner, 1 us and 100 us ramps | 10.18, 10.64, 9.51, 8.90 us on the 1 us ramp, 0 on the 100 us ramp (limit 20); the four crossings 8.80-10.03 us (schematic op-amp, see Bias over the corners and crossings) | handled |
+| R7 | `noise` at every corner | 13.0 nV/rtHz at 10 kHz at mid-code at tt (white region), 13.6 at the worst trim word | handled, see below |
+| S1 | `startup` at every corner; `tests/test_settle.py` | the band is ±1 % about the started bias's currents from a separate operating point; a record that ends outside it now prints the record's length past the 99 % point, and fails bias_settle | fixed |
+| S2 | `cmrr` over 8 seeds at tt; `noise` at every corner | CMRR with each seed's own trim words 66.1-67.1 dB, with the words at opposite ends 63.7 dB (nominal) and 62.1-66.2 dB over the seeds; noise at 10 kHz at the worst trim word 13.64, 12.74, 16.01, 15.26 nV/rtHz against 12.97, 11.87, 15.40, 14.67 at mid-code | fixed at tt, where the specification holds CMRR |
+| S3 | `cal` at every corner over 8 seeds | DONE rises 74.5 cycles after release; offset read at the DONE edge: at most 39.8 (tt), 61.6 (ss_cold), 69.3 (ss_hot), 69.5 uV (ff_hot) | fixed |
+| T1 | `opamp_offset --corner tt --samples 30`, extracted and schematic | input offset sigma 312 uV extracted, 349 uV on the schematic (0.89 of it, within 25 %); offset before trim over the 8 cal seeds 73-1290 uV (tt), 24-1289 uV (ff_hot) extracted, against 4-1102 uV at ff_hot on the schematic before the corner work | handled |
+| T2 | device counts (Drawn cells in the README); `tran --corner tt` under /usr/bin/time, extracted and schematic | the op-amp's merged netlist has 144 devices against the schematic's 129 (Magic's unmerged extraction 750). tran at tt: 1,174 CPU seconds (19.6 minutes) on the extracted view, with seven other runs on the 8 cores; 787 s (13.1 minutes) on the schematic with one other run; 1,423 s extracted before couplings under 1 fF were left out. Whole CI: see below | handled, with 0.4 minute to spare at tt |
+| T3 | `signoff run signoff/mascal.toml --only faults -j 2` with the fault startup_never_releases (pull-up M9 and M10 at L = 1.6 instead of 16), schematic op-amp; `startup` at every corner; `tests/test_settle.py` | caught: `caught by spec:bias_current: 248.4 % (at most 25) at ff_hot; 6 values from 7.692 to 248.4, 4 outside`. With the fault the outputs end 1.8 to 2.4 times their design currents at tt and 2.5 to 3.5 times at ff_hot, and bias_settle fails there too; at ss_cold and ss_hot the start-up still lets go. bias_current now reads 0.07, 7.69, 11.54, 12.91 % | handled |
+| T4, T5 | the model's rows | not built yet (model stage) | open, in the pending list |
+| T6 | `stab` at every corner, extracted and schematic | pm_a1 91.9, 85.0, 75.2, 71.5° extracted against 93.9, 84.1, 73.3, 73.2° on the schematic (tt, ss_cold, ss_hot, ff_hot); pm_a2 91.0-93.8° against 91.2-94.0°. On the schematic before this stage 64.1, 56.7, 59.9, 64.3° | handled |
+| T7 | `stab` and `ac` at tt | closed-loop gain at 1 kHz 26.017 dB in stab (probes at rest) and 26.016 dB in ac, 0.001 dB apart; both simulate spice/mascal_core.spice | handled |
+| T8 | `balance` at every corner, extracted and schematic | A1's first stage off balance in the channel 9.2, 13.1, −6.5, 4.1 mV extracted against 9.2, 6.9, −12.8, 10.8 mV on the schematic (at most 6.7 mV apart); A2's −47.2, −33.0, −59.9, −63.4 against −47.2, −38.6, −65.8, −57.5 mV | handled |
+
+The whole CI (`.ci/run` on a clean clone) is recorded under Time of the runs.
+
+## Figures before and after the corner work
+
+Before: the landing before this stage, on the schematic (first cut of the core). After: the
+runs named above, with the op-amp and DAC extracted.
+
+| figure | before: tt, ss_cold, ss_hot, ff_hot | after: tt, ss_cold, ss_hot, ff_hot |
+|---|---|---|
+| offset after calibration, worst of 8 seeds (limit 250 uV) | 56.6, 57.2, 60.7, 178.5 | 39.8, 61.6, 69.3, 69.5 |
+| A1's phase margin (limit 55°, plan 60° on the schematic) | 64.1, 56.7, 59.9, 64.3 | 91.9, 85.0, 75.2, 71.5 |
+| A2's phase margin | 92.1, 92.8, 92.7, 90.3 | 93.1, 93.6, 93.8, 91.0 |
+| noise at 10 kHz, worst trim word (limit 20 nV/rtHz) | 13.24, 12.88, 15.81, 19.89 | 13.64, 12.74, 16.01, 15.26 |
+| A1's first stage off balance in the channel, mV (target 20) | ff_hot 81-102 (opamp_op, ideal 10 uA reference) | 9.2, 13.1, −6.5, 4.1 |
+| bias outputs against design, worst (limit 25 %) | 0.59, 25.21, 8.04, 47.22 | 0.07, 7.69, 11.54, 12.91 |
+| CMRR at tt, worst seed (limit 60 dB) | 69.5 | 66.1 |
+| supply current at tt (limit 0.7 mA) | 0.523 | 0.580 |
+| THD at tt (stretch, −70 dBc) | −97.8 | −88.7 |
+
+The worst offset is at ff_hot before and after, and now sits among the others: A1's first
+stage stays within 13 mV of balance at every corner (its second-stage sink went from 32 to 44
+units), where it was 81-102 mV off at ff_hot. The noise at the worst corner fell from 19.89 to
+16.01 nV/rtHz, because A1 no longer loses first-stage gain at ff_hot. CMRR, supply current and
+THD at tt gave up some of their margin: the larger Miller capacitor lowers A1's loop gain at
+1 kHz, and the second stage carries 110 uA where it carried 80.
+
+## Crossings
+
+Each block's shortest bench at the crossings that the specification's ranges allow, once,
+outside CI: `signoff sim benches/crossings.toml BENCH --corner CORNER`, on the same tree,
+extracted. ff_low_hot is ff at 1.62 V and 125 C with low passives; ff_high_cold ff at 1.98 V
+and -40 C; ss_passives_low ss at 1.62 V and -40 C with low passives; ff_passives_high ff at
+1.98 V and 125 C with high passives. The bias and start-up at the crossings are under Bias
+over the corners and crossings.
+
+| figure | ff_low_hot | ff_high_cold | ss_passives_low | ff_passives_high | bench |
+|---|---|---|---|---|---|
+| A1's phase margin (limit 55°) | 73.3 | 82.5 | 88.5 | 90.5 | stab |
+| A2's phase margin (limit 55°) | 91.3 | 92.1 | 92.5 | 92.0 | stab |
+| noise at 10 kHz, worst trim word (limit 20 nV/rtHz) | 15.35 | 12.18 | 11.55 | 17.15 | noise |
+| trim step, uV; range, ±mV | 20.1; 5.38 | 16.6; 4.30 | 16.2; 4.38 | 19.7; 5.26 | dac |
+| A1's, A2's first stage off balance in the channel, mV | 2.5, −66.2 | 21.6, −40.0 | 14.9, −34.3 | 2.1, −61.1 | balance |
+| pair unit's V_SD − V_SD,sat, least over 0.55-0.65 V, mV | 167 | 548 | 737 | 33 | opamp_op |
+
+Every row run at the crossings is met. Two figures sit outside the plan's targets without
+failing a row: A1's first stage is 21.6 mV off balance at ff_high_cold (target 20 mV at the
+signed-off corners), and the input pair keeps 33 mV of headroom at ff_passives_high with the
+bridge at 0.55 V (the plan asks 50 mV at ss_cold, where it has 624 mV). Neither needs a row of
+its own: the first adds about 10 uV of systematic offset, and the second leaves the pair in
+saturation.
+
+## Time of the runs
+
+tran is the longest bench. At tt it took 1,174 CPU seconds on the extracted view (with seven
+other runs sharing the 8 cores) and 787 s on the schematic (with one other run); before
+couplings under 1 fF were left out of the extracted netlists it took 1,423 s. At the other
+corners, with eight runs on the 8 cores, it took 17 to 19 minutes of wall time. One cal seed
+takes 1.4 to 3 minutes under the same load, one cmrr seed 35-40 s, and each other bench of a
+row under 30 s. The sign-off configurations run side by side in CI, so that the drawn core's
+checks fit beside the channel's transients.
 
 ## Notes on the findings
 
 **R7, decision noise.** ngspice has no noise in transient, so the latch's decision noise is an
 estimate from `.noise`. During a decision the op-amp under trim integrates its own input noise
 for 1 us, a noise bandwidth of about 500 kHz. With the op-amp's own density at 10 kHz
-(6.5 nV/rtHz from its block bench) this is 4.6 uV σ a decision; with the whole channel's
+(6.7 nV/rtHz from its block bench) this is 4.6 uV σ a decision; with the whole channel's
 12.6 nV/rtHz as an upper bound it is 8.9 uV. Three σ on each op-amp adds 28 to 53 uV to the
 offset budget, which the worst seed's 60.7 uV outside ff_hot leaves room for.
 
@@ -62,14 +129,21 @@ noise in its reference current. A low-pass between the reference and the units' 
 rest of the rise comes from the op-amp's first stage run off balance by the full trim current.
 At 10 Hz, below the filter's pole, the ends still add noise (stretch row, printed only).
 
-**Offset at ff_hot.** Calibration leaves −31 to −178 uV at ff_hot over the 8 seeds, all of one
-sign and about −130 uV of it systematic (the nominal channel reads 132 uV), against at most
-61 uV elsewhere. The row is met, with the least margin of any corner. The latch decides at the first stage's
-balance, but in normal mode A1 sinks the gain network's current and at ff_hot its first stage
-sits 81-102 mV off balance (`opamp_op` at ff_hot), which the first stage's gain there leaves at
-about 130 uV at the input. The corner work on the op-amp is to remove it (second stage sized
-so that the first stage sits at balance under A1's load at every corner, or more first-stage
-gain).
+**Offset at ff_hot.** Before this stage calibration left −31 to −178 uV at ff_hot, all of
+one sign and about −130 uV of it systematic: in normal mode A1 sinks the gain network's
+21 uA, and its first stage sat 81-102 mV off the balance at which the latch decides. The
+second-stage sink now carries 44 units (110 uA) where it carried 32, and the sink replica's
+resistor is 32 units of the sinks' own, so A1's first stage sits within 13 mV of balance at
+every corner, and the worst seed at ff_hot reads 69.5 uV.
+
+**A1's phase margin and the bias current.** gm1 (1.0-1.2 mS, set by the noise) is about twice
+gm5 here, so the nulling resistor cannot sit between 1/gm5 and 1/gm1, and A1's margin is steep
+in Rz and in the bias current. With 37 pF and 2.4 kohm the corrected bias left 53.4° at
+ff_hot. A sweep of Rz (20-26 um) and the Miller unit (34-42 um) over the eight corners and
+crossings in `stab` picked 21 um and 42 um (2.5 kohm, 58 pF): at least 73° everywhere on the
+schematic. A1's loop bench with its ideal reference stepped from 8 to 14.7 uA gave, with the
+Miller capacitor at 37 pF, 34-80° at ff_hot and tt over that range; the chosen sizes hold the
+channel, whose bias moves only -8 to +13 %.
 
 ## Bias over the corners and crossings
 
@@ -103,36 +177,4 @@ at tt and 3.89 to 5.00 uA over the corners and crossings (26.4 uA with the four 
 29.8 uA at ff_hot, within the 40 uA budget). The start-up's off current, the pull-up that
 stays on, is 0.34 uA at tt, 0.19 uA at ss and 0.26 to 0.59 uA at ff (under 1 uA). The
 outputs move 0.32 % (IB1) over 1.62 to 1.98 V at tt.
-
-## Channel rows with the corrected bias
-
-The fault check's clean run is a run of every row of the specification on the schematic
-with the corrected bias (`signoff run signoff/mascal.toml --only faults -j 2`, its clean
-baseline in build/signoff/mascal/faults/clean-spec). Its figures, against the ones the project
-published before the change:
-
-| row | limit | tt | ss_cold | ss_hot | ff_hot | before: tt, ss_cold, ss_hot, ff_hot |
-|---|---|---|---|---|---|---|
-| function (gain, transient) | 25.6-26.4 dB | 26.016 | 26.016 | 26.011 | 25.999 | 26.016, 26.016, 26.012, 25.981 |
-| noise at 10 kHz, worst of three trim words | ≤ 20 nV/rtHz | 13.24 | 12.28 | 15.71 | 15.15 | 13.24, 12.88, 15.81, 19.89 |
-| offset after calibration, worst of 8 seeds | ≤ 250 uV | 94.7 | 87.2 | 98.9 | 369.9 | 56.6, 57.2, 60.7, 178.5 |
-| phase margin of A1 | ≥ 55° | 64.3 | 51.0 | 57.6 | 41.4 | 64.1, 56.7, 59.9, 64.3 |
-| phase margin of A2 | ≥ 55° | 92.1 | 93.3 | 92.9 | 89.4 | 92.1, 92.8, 92.7, 90.3 |
-| CMRR at 1 kHz, worst of 8 seeds (tt) | ≥ 60 dB | 70.6 | | | | 69.5 |
-| supply current (tt) | ≤ 0.7 mA | 0.520 | | | | 0.523 |
-
-The corrected bias moves the op-amps' currents at the corners (-8 % at ss_cold and +13 % at
-ff_hot, where they were -25 % and +47 %), which costs A1's phase margin at ss_cold and
-ff_hot (Design failures, A1's phase margin lost with the corrected bias). The offset at
-ff_hot fails on a new mismatch set, not on the bias's current (Design failures, Offset at
-ff_hot over a new mismatch set). Both rows stand in the pending list for the op-amp's
-resizing. A1's loop bench (`signoff sim signoff/mascal.toml opamp_loop --corner CORNER -j 2`,
-with its ideal reference current stepped in copies of the run's deck, run with ngspice) gives the
-reference current that A1 needs for 55°:
-
-| corner | A1's phase margin against the reference current |
-|---|---|
-| ss_cold | 56.1° at 7.0 uA, 56.9° at 7.5, 56.3° at 8.0, 54.7° at 8.5, 51.3° at 9.2, 46.7° at 10 |
-| ss_hot | 59.1° at 7.0 uA, 66.4° at 8.0, 68.3° at 9.2, 65.2° at 10, 57.6° at 11.2, 52.8° at 12 |
-| ff_hot | 33.1° at 10 uA, 41.7° at 11.3, 46.0° at 12, 52.0° at 13, 55.2° at 13.5, 58.6° at 14, 64.0° at 14.7 |
 
