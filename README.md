@@ -64,7 +64,9 @@ between blocks in mascal_core. So every figure below is on the extracted op-amp 
 other blocks on the schematic, except where a row says schematic. Each comes from `signoff sim
 signoff/mascal.toml BENCH --corner CORNER` (with `--samples 8` for the offset, cycle and CMRR
 rows) on the tree of commit 18a9803, 25 December 2026; the mismatch rows take the worst of the
-8 fixed seeds. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high),
+8 fixed seeds. `.ci/run` on a clean clone of commit 7517baa judged the same figures to the
+printed digits (22.3 minutes on 8 cores): SIGNOFF OPEN for the channel, on the stage 3 rows
+alone, and SIGNOFF PASS for the drawn core. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high),
 ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low).
 
 | row (specification) | limit | tt | ss_cold | ss_hot | ff_hot | bench |

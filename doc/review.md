@@ -28,14 +28,15 @@ core was drawn.
 | S2 | `cmrr` over 8 seeds at tt; `noise` at every corner | CMRR with each seed's own trim words 66.1-67.1 dB, with the words at opposite ends 63.7 dB (nominal) and 62.1-66.2 dB over the seeds; noise at 10 kHz at the worst trim word 13.64, 12.74, 16.01, 15.26 nV/rtHz against 12.97, 11.87, 15.40, 14.67 at mid-code | fixed at tt, where the specification holds CMRR |
 | S3 | `cal` at every corner over 8 seeds | DONE rises 74.5 cycles after release; offset read at the DONE edge: at most 39.8 (tt), 61.6 (ss_cold), 69.3 (ss_hot), 69.5 uV (ff_hot) | fixed |
 | T1 | `opamp_offset --corner tt --samples 30`, extracted and schematic | input offset sigma 312 uV extracted, 349 uV on the schematic (0.89 of it, within 25 %); offset before trim over the 8 cal seeds 73-1290 uV (tt), 24-1289 uV (ff_hot) extracted, against 4-1102 uV at ff_hot on the schematic before the corner work | handled |
-| T2 | device counts (Drawn cells in the README); `tran --corner tt` under /usr/bin/time, extracted and schematic | the op-amp's merged netlist has 144 devices against the schematic's 129 (Magic's unmerged extraction 750). tran at tt: 1,174 CPU seconds (19.6 minutes) on the extracted view, with seven other runs on the 8 cores; 787 s (13.1 minutes) on the schematic with one other run; 1,423 s extracted before couplings under 1 fF were left out. Whole CI: see below | handled, with 0.4 minute to spare at tt |
+| T2 | device counts (Drawn cells in the README); `tran --corner tt` under /usr/bin/time, extracted and schematic | the op-amp's merged netlist has 144 devices against the schematic's 129 (Magic's unmerged extraction 750). tran at tt: 1,174 CPU seconds (19.6 minutes) on the extracted view, with seven other runs on the 8 cores; 787 s (13.1 minutes) on the schematic with one other run; 1,423 s extracted before couplings under 1 fF were left out. The whole CI on a clean clone of commit 7517baa took 1,338 s (22.3 minutes) of wall time on 8 cores | handled, with 0.4 minute to spare for tran at tt |
 | T3 | `signoff run signoff/mascal.toml --only faults -j 2` with the fault startup_never_releases (pull-up M9 and M10 at L = 1.6 instead of 16), schematic op-amp; `startup` at every corner; `tests/test_settle.py` | caught: `caught by spec:bias_current: 248.4 % (at most 25) at ff_hot; 6 values from 7.692 to 248.4, 4 outside`. With the fault the outputs end 1.8 to 2.4 times their design currents at tt and 2.5 to 3.5 times at ff_hot, and bias_settle fails there too; at ss_cold and ss_hot the start-up still lets go. bias_current now reads 0.07, 7.69, 11.54, 12.91 % | handled |
 | T4, T5 | the model's rows | not built yet (model stage) | open, in the pending list |
 | T6 | `stab` at every corner, extracted and schematic | pm_a1 91.9, 85.0, 75.2, 71.5° extracted against 93.9, 84.1, 73.3, 73.2° on the schematic (tt, ss_cold, ss_hot, ff_hot); pm_a2 91.0-93.8° against 91.2-94.0°. On the schematic before this stage 64.1, 56.7, 59.9, 64.3° | handled |
 | T7 | `stab` and `ac` at tt | closed-loop gain at 1 kHz 26.017 dB in stab (probes at rest) and 26.016 dB in ac, 0.001 dB apart; both simulate spice/mascal_core.spice | handled |
 | T8 | `balance` at every corner, extracted and schematic | A1's first stage off balance in the channel 9.2, 13.1, −6.5, 4.1 mV extracted against 9.2, 6.9, −12.8, 10.8 mV on the schematic (at most 6.7 mV apart); A2's −47.2, −33.0, −59.9, −63.4 against −47.2, −38.6, −65.8, −57.5 mV | handled |
 
-The whole CI (`.ci/run` on a clean clone) is recorded under Time of the runs.
+The whole CI (`.ci/run` on a clean clone) is recorded under Time of the runs; the figures
+it judged equal the ones above to the printed digits.
 
 ## Figures before and after the corner work
 
@@ -94,7 +95,11 @@ couplings under 1 fF were left out of the extracted netlists it took 1,423 s. At
 corners, with eight runs on the 8 cores, it took 17 to 19 minutes of wall time. One cal seed
 takes 1.4 to 3 minutes under the same load, one cmrr seed 35-40 s, and each other bench of a
 row under 30 s. The sign-off configurations run side by side in CI, so that the drawn core's
-checks fit beside the channel's transients.
+checks fit beside the channel's transients. `.ci/run` on a clean clone of commit 7517baa, with
+an empty HOME, took 1,338 s (22.3 minutes) of wall time on 8 cores and ended with exit 0: the
+channel's sign-off OPEN (spec 13 of 19 items passed in 1,016 s, the six others the stage 3
+rows in the pending list; the start-up fault caught in 233 s), and the drawn core's SIGNOFF
+PASS (its layout fault caught in 88 s).
 
 ## Notes on the findings
 
