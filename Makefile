@@ -84,7 +84,7 @@ mc: netlist rtl layout extracted
 	signoff sim $(CONFIG) cal -j $(JOBS) --corner $(corner_name) --samples 8
 	signoff sim $(CONFIG) cmrr -j $(JOBS) --corner tt --samples 8
 
-# The project's test command: every configuration, on the drawn cells' extracted netlists
+# The project's test command: every configuration, on the drawn cells' extracted netlists.
 # The configurations run side by side, each into its own log, printed when all have ended:
 # the channel's transients set the time, and the drawn core's checks fit beside them.
 test: netlist rtl rtl-test layout extracted

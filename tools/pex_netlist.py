@@ -95,13 +95,14 @@ def node_word(node):
     return re.sub(r"\W", "_", node)
 
 
-def flatten(cells, name, nodes, prefix, lines):
-    """Write the elements of one instance of cell name, whose ports meet nodes."""
+def flatten(cells, name, nodes, prefix, devices, capacitors):
+    """Collect the device lines and the (a, b, value) capacitors of one instance of cell name,
+    whose ports meet nodes."""
     ports, elements = cells[name]
     inner = lambda node: nodes.get(node) or node_word(f"{prefix}_{node}" if prefix else node)
-    devices = [words for words in elements if words[0][0] in "Xx" and words[-1] not in cells
-               and KIT_MODEL.fullmatch(next((w for w in reversed(words) if "=" not in w), ""))]
-    lone = len(devices) == 1 and prefix and not any(
+    kit = [words for words in elements if words[0][0] in "Xx" and words[-1] not in cells
+           and KIT_MODEL.fullmatch(next((w for w in reversed(words) if "=" not in w), ""))]
+    lone = len(kit) == 1 and prefix and not any(
         words[0][0] in "Xx" and next((w for w in reversed(words) if "=" not in w), "") in cells for words in elements)
     for words in elements:
         letter = words[0][0].upper()
@@ -112,18 +113,19 @@ def flatten(cells, name, nodes, prefix, lines):
             if len(positional) - 1 != len(sub_ports):
                 raise Garbled(f"{words[0]} has {len(positional) - 1} nodes where {positional[-1]} has {len(sub_ports)} ports")
             mapping = {port: inner(node) for port, node in zip(sub_ports, positional[:-1])}
-            flatten(cells, positional[-1], mapping, node_word(f"{prefix}_{words[0]}" if prefix else words[0]), lines)
+            flatten(cells, positional[-1], mapping, node_word(f"{prefix}_{words[0]}" if prefix else words[0]),
+                    devices, capacitors)
         elif letter == "X":
             if len(positional) < 2 or not KIT_MODEL.fullmatch(positional[-1]):
                 raise Garbled(f"{words[0]} is neither a kit device nor an instance of a cell in the file")
             own = prefix if lone else node_word(f"{prefix}_{words[0]}" if prefix else words[0])
-            lines.append(" ".join([own, *map(inner, positional[:-1]), positional[-1], *unmerged(values)]))
+            devices.append(" ".join([own, *map(inner, positional[:-1]), positional[-1], *unmerged(values)]))
         elif letter == "C":
             if len(positional) != 3:
                 raise Garbled(f"the capacitor {words[0]} is not 'C a b value'")
             a, b = sorted((inner(positional[0]), inner(positional[1])))
             if a != b:
-                lines.append(("C", a, b, positional[2]))
+                capacitors.append((a, b, positional[2]))
         else:
             raise Garbled(f"an element that Magic's capacitance extraction does not write: {words[0]}")
 
@@ -148,34 +150,31 @@ def main():
         cells = read(args.magic.read_text())
         if args.cell not in cells:
             raise Garbled(f"no .subckt {args.cell}")
-        lines = []
-        top_ports = cells[args.cell][0]
-        flatten(cells, args.cell, {port: port for port in top_ports}, "", lines)
-        nodes = {w for line in lines for w in (line.split()[1:] if isinstance(line, str) else line[1:3]) if "=" not in w}
+        devices, capacitors = [], []
+        flatten(cells, args.cell, {port: port for port in cells[args.cell][0]}, "", devices, capacitors)
+        nodes = {w for line in devices for w in line.split()[1:] if "=" not in w} | {n for a, b, _ in capacitors for n in (a, b)}
         ports = schematic_ports(args.schematic, args.cell)
         missing = [port for port in ports if port not in nodes]
         if missing:
             raise Garbled(f"no node for the ports {' '.join(missing)}")
+        every = summed(capacitors)
+        floor = farads(args.floor)
     except (OSError, Garbled) as error:
         sys.exit(f"pex_netlist: {args.magic}: {error}")
-    # Number the capacitors in a fixed order, since Magic's order varies from run to run
-    devices = sorted(line for line in lines if isinstance(line, str))
-    try:
-        every = summed([line[1:] for line in lines if isinstance(line, tuple)])
-        floor = farads(args.floor)
-    except Garbled as error:
-        sys.exit(f"pex_netlist: {args.magic}: {error}")
+
     # Leave out the smallest couplings: each is a node pair that the solver must follow
     pairs = [(a, b, value) for a, b, value in every if value >= floor]
-    kept, left = sum(c for *_, c in pairs), sum(c for *_, c in every) - sum(c for *_, c in pairs)
-    capacitors = [f"C{n} {a} {b} {c * 1e15:.6g}f" for n, (a, b, c) in enumerate(pairs)]
-    lines, devices = devices + capacitors, len(devices)
+    kept = sum(value for *_, value in pairs)
+    left = sum(value for *_, value in every) - kept
+
+    # Number the capacitors in a fixed order, since Magic's order varies from run to run
+    lines = sorted(devices) + [f"C{n} {a} {b} {value * 1e15:.6g}f" for n, (a, b, value) in enumerate(pairs)]
     header = [f"* {args.cell}, extracted by Magic with parallel devices merged, flattened by tools/pex_netlist.py",
-              f"* {devices} devices, {len(lines) - devices} capacitors (node pairs under {args.floor}F left out);"
+              f"* {len(devices)} devices, {len(pairs)} capacitors (node pairs under {args.floor}F left out);"
               " generated, not edited",
               f".subckt {args.cell} {' '.join(ports)}"]
     args.output.write_text("\n".join(header + lines + [f".ends {args.cell}", ""]))
-    print(f"wrote {args.output}: {devices} devices, {len(lines) - devices} capacitors, {kept * 1e15:.0f} fF"
+    print(f"wrote {args.output}: {len(devices)} devices, {len(pairs)} capacitors, {kept * 1e15:.0f} fF"
           f" ({len(every) - len(pairs)} pairs under {args.floor}F left out, {left * 1e15:.1f} fF)")
 
 
