@@ -1,37 +1,10 @@
 MASCAL CMRR of the trimmed channel
 .include core.spice
 
-* A full calibration transient per mismatch sample would take most of the CI
-* time, so the trim words come from the same successive approximation run as
-* operating points: each trial word is kept when the first stage under trim
-* leaves PA at or below PB, as the latch and FSM decide it. The sample's
-* mismatch holds across alterparam and reset.
+* Trim words as the FSM would find them, on operating points
+.include trim_search.spice
+
 .control
-* Calibration mode: both loops open, both Cc open, inputs on the bridge
-alterparam swn_level=0
-alterparam swc_level=1
-alterparam cal_level=1
-
-* A2 first, then A1, MSB first
-foreach word 2 1
-  set found = 0
-  set weight = 256
-  repeat 9
-    let trial = $found + $weight
-    set trial_word = $&trial
-    alterparam code$word = $trial_word
-    reset
-    op
-    if v(xcore.pa$word) <= v(xcore.pb$word)
-      set found = $trial_word
-    end
-    let half = $weight/2
-    set weight = $&half
-  end
-  alterparam code$word = $found
-  set word$word = $found
-end
-
 * Normal mode with the found words: common-mode, then differential gain at 1 kHz
 alterparam swn_level=1
 alterparam swc_level=0

@@ -1,0 +1,103 @@
+* MASCAL model bench: the op-amp's figures for the model, printed as name = value
+* Normal mode (loop closed at DC through the probe): the input the op-amp needs at its
+* operating output, the leakage into the tap, the first stage's trim nodes. Open loop
+* (.ac): DC gain, the gain at 1 kHz, the -3 dB frequency, the unity-gain frequency and
+* the phase there.
+* Calibration mode: the input at which PA = PB, found by secant steps on .op, once as it
+* is and once with 10 nA more into TA, then into TB, for the trim's sensitivity.
+.control
+set numdgt=12
+op
+let vnorm = v(p) - v(amp)
+let vtarget = v(o)
+let ileak = -i(vtap)
+let ta_v = v(ta)
+let tb_v = v(tb)
+let ib_v = v(ib)
+print vnorm vtarget ileak ta_v tb_v ib_v
+
+ac dec 40 1 1g
+let gmag = mag(v(o))
+let gph = cph(v(o))
+let a0 = gmag[0]
+set a0_s = $&a0
+let threshold = a0/sqrt(2)
+set threshold_s = $&threshold
+meas ac f1 when gmag=$threshold_s fall=1
+meas ac fu when gmag=1 fall=1
+set fu_s = $&fu
+meas ac phase_u find gph at=$fu_s
+meas ac a1k find gmag at=1e3
+let f3db_hz = f1
+let fu_hz = fu
+let phase_u_deg = phase_u*180/pi
+let a1k_gain = a1k
+print a0 a1k_gain f3db_hz fu_hz phase_u_deg
+
+alterparam swn_level=0
+alterparam swc_level=1
+alterparam cal_level=1
+foreach k 0 1 2
+  set ia = 0
+  set ib = 0
+  if $k = 1
+    set ia = 1e-8
+  end
+  if $k = 2
+    set ib = 1e-8
+  end
+  alterparam iinj_a = $ia
+  alterparam iinj_b = $ib
+  set x0 = 0
+  alterparam vd = $x0
+  reset
+  op
+  let balance = v(pa) - v(pb)
+  set f0 = $&balance
+  set x1 = 1e-4
+  alterparam vd = $x1
+  reset
+  op
+  let balance = v(pa) - v(pb)
+  set f1 = $&balance
+  repeat 12
+    if abs($f1) > 1e-6 and abs(($f1) - ($f0)) > 0
+      let x2 = ($x1) - ($f1)*(($x1) - ($x0))/(($f1) - ($f0))
+      set x0 = $x1
+      set f0 = $f1
+      set x1 = $&x2
+      alterparam vd = $x1
+      reset
+      op
+      let balance = v(pa) - v(pb)
+      set f1 = $&balance
+    end
+  end
+  set vcal$k = $x1
+  set residual$k = $f1
+end
+let vcal = $vcal0
+let vcal_ta = $vcal1
+let vcal_tb = $vcal2
+let residual_v = max(abs($residual0), max(abs($residual1), abs($residual2)))
+print vcal vcal_ta vcal_tb residual_v
+
+* First-stage gain about the balance, 50 uV either side, trim as it is
+alterparam iinj_a = 0
+alterparam iinj_b = 0
+let x = $vcal0 + 5e-5
+set xs = $&x
+alterparam vd = $xs
+reset
+op
+let balance = v(pa) - v(pb)
+set fhi = $&balance
+let x = $vcal0 - 5e-5
+set xs = $&x
+alterparam vd = $xs
+reset
+op
+let balance = v(pa) - v(pb)
+let g1 = (($fhi) - balance)/1e-4
+print g1
+.endc
