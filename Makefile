@@ -23,7 +23,7 @@ corner_name = $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNER
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) -j $(JOBS) --corner $(corner_name) $(at_args)
 
-.PHONY: all netlist rtl layout extracted drc lvs pex tran noise ac cmrr stab cal startup mc test signoff clean
+.PHONY: all netlist rtl layout extracted drc lvs pex tran noise ac cmrr stab cal startup mc flow test signoff clean
 
 all: netlist rtl
 
@@ -75,6 +75,10 @@ rtl-test: rtl/mascal_fsm.sv rtl/tb_mascal_fsm.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/tb_mascal_fsm.vvp $^
 	vvp -n build/rtl/tb_mascal_fsm.vvp
+
+# The logic's stock OpenROAD flow and its timing at the slow and fast corners, in build/flow
+flow:
+	bash flow/run.sh
 
 # Benches at one corner
 tran cal noise ac cmrr stab startup: netlist rtl layout extracted
