@@ -74,5 +74,22 @@ foreach first 0 511
   let cmrr_ends_1k_db = 20*log10(mag(v(out))/$common)
   print cmrr_ends_1k_db
 end
+
+* Record CMRR from 10 Hz to 1 MHz with the found words for the datasheet
+set wr_singlescale
+set wr_vecnames
+alterparam code1 = $word1
+alterparam code2 = $word2
+alterparam vcm_ac=0
+alterparam vd_ac=1
+reset
+ac dec 10 10 1meg
+set differential_plot = $curplot
+alterparam vcm_ac=1
+alterparam vd_ac=0
+reset
+ac dec 10 10 1meg
+let cmrr_curve_db = vdb({$differential_plot}.out) - vdb(out)
+wrdata cmrr_curve.txt cmrr_curve_db
 .endc
 .end

@@ -18,6 +18,8 @@ iprobe2 0 a2y dc 0 ac 0
 
 * T = (Tv Ti - 1)/(Tv + Ti + 2), from 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)
 .control
+set wr_singlescale
+set wr_vecnames
 alter vprobe1 acmag=1
 ac dec 20 100 1g
 let tv = -v(a1n)/v(a1y)
@@ -33,6 +35,8 @@ meas ac phase_a1 find loop_phase at=ugf_a1
 let pm_a1_deg = 180 + phase_a1
 let ugf_a1_mhz = ugf_a1/1e6
 print pm_a1_deg ugf_a1_mhz
+let loop_db = db(loop)
+wrdata loop_a1.txt loop_db loop_phase
 alter iprobe1 acmag=0
 
 alter vprobe2 acmag=1
@@ -50,6 +54,8 @@ meas ac phase_a2 find loop_phase at=ugf_a2
 let pm_a2_deg = 180 + phase_a2
 let ugf_a2_mhz = ugf_a2/1e6
 print pm_a2_deg ugf_a2_mhz
+let loop_db = db(loop)
+wrdata loop_a2.txt loop_db loop_phase
 alter iprobe2 acmag=0
 
 * Closed-loop gain with the probes at rest, to compare with the ac bench
