@@ -23,7 +23,7 @@ corner_name = $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNER
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) -j $(JOBS) --corner $(corner_name) $(at_args)
 
-.PHONY: all netlist rtl layout extracted drc lvs pex tran noise ac cmrr stab cal startup mc test signoff clean
+.PHONY: all netlist rtl layout extracted drc lvs pex tran noise ac cmrr stab cal startup mc test signoff datasheet clean
 
 all: netlist rtl
 
@@ -101,6 +101,15 @@ test: netlist rtl rtl-test layout extracted
 
 signoff: netlist rtl layout extracted
 	signoff run $(CONFIG) -j $(JOBS)
+
+# Datasheet and its plots in doc/, from a finished sign-off run and the model's records.
+# SCHEMATIC_RUN adds a schematic run's columns; DATASHEET_FLAGS=--no-model leaves the model out.
+DATASHEET_RUN ?= build/signoff/mascal
+SCHEMATIC_RUN ?=
+DATASHEET_FLAGS ?=
+datasheet:
+	python3 tools/datasheet.py $(foreach run,$(DATASHEET_RUN),--run $(run)) --model build/model \
+	  $(foreach run,$(SCHEMATIC_RUN),--schematic-run $(run)) $(DATASHEET_FLAGS) --out doc
 
 clean:
 	rm -rf build

@@ -1,0 +1,10 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input-referred noise density at 10 kHz, 1 kohm bridge, source excluded (.noise) | at most 20 | 12 | | tt | 12 | 16.25 | met on the schematic |
+| Small-signal gain, every value printed from 10 Hz to 10 kHz | at least 25.6, at most 26.4 | 26 | | tt | 25.98 | 26.02 | met on the schematic |
+| Phase margin of the first op-amp in its loop | at least 55 | 91.5 | | tt | 75.25 | 91.5 | met on the schematic |
+| Phase margin of the second op-amp in its loop | at least 55 | 93 | | tt | 93 | 93.75 | met on the schematic |
+| Input-referred offset after calibration, magnitude, over the fixed-seed mismatch set | at most 250 | 20 | | tt | 12 | 70.5 | met on the schematic |
+| Clock cycles from reset release to calibration done, over the fixed-seed mismatch set | at most 100 | 74.5 | | tt | 74.5 | 74.5 | met on the schematic |
+| CMRR at 1 kHz, common-mode tone on the bridge, over the fixed-seed mismatch set (typical corner) | at least 60 | 66.5 | | tt | 65.25 | 67 | met on the schematic |
+| CMRR at 1 kHz with the trim words at opposite ends of their range, where the tails' change with common mode moves the trims most | at least 60 | 64 | | tt | 63.5 | 64 | met on the schematic |
