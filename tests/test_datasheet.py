@@ -216,3 +216,13 @@ def test_missing_run_folder_fails(tmp_path, capsys):
 
 def test_decision_noise_scales_as_root_bandwidth():
     assert datasheet.decision_noise_uv(13.0) / datasheet.decision_noise_uv(13.0, 2e-6) == pytest.approx(math.sqrt(2))
+
+
+def test_harmonics_known_answer():
+    # 0.5 V at 1 kHz with 0.5 mV of third harmonic: -60 dBc at the third, nothing at the second
+    time = datasheet.np.linspace(0, 2e-3, 40001)
+    phase = 2 * math.pi * 1e3 * time
+    columns = {"time": time, "v(out)": 0.9 + 0.5 * datasheet.np.sin(phase) + 0.5e-3 * datasheet.np.sin(3 * phase)}
+    levels = datasheet.harmonics_dbc(columns, 1e3, 0.5e-3)
+    assert levels[1] == pytest.approx(-60.0, abs=0.01)
+    assert levels[0] < -100
