@@ -34,6 +34,9 @@ FIGURE_SIZE = (6.4, 3.8)
 DPI = 100
 FOOTER_WIDTH = 150
 
+# The model's spectrum falls to its arithmetic floor, far below anything measurable
+FLOOR_DBC = -160
+
 # Command benches whose view is fixed by what they run
 COMMAND_VIEWS = {"model": "model against extracted transistors", "logic": "logic (Icarus)", "flow": "logic (routed)"}
 
@@ -777,7 +780,9 @@ class Datasheet:
         axis = axes[0][0]
         thd = self.model.thd if self.model else None
         if thd is not None:
-            axis.plot(thd["frequency_hz"], thd["magnitude_dbc"], color="0.5", lw=0.8, label="model")
+            axis.plot(thd["frequency_hz"], thd["magnitude_dbc"], color="0.7", lw=0.8, label="model, spectrum")
+            harmonic = np.isclose(thd["frequency_hz"] / 1e3, np.round(thd["frequency_hz"] / 1e3)) & (thd["frequency_hz"] > 1.5e3)
+            axis.plot(thd["frequency_hz"][harmonic], thd["magnitude_dbc"][harmonic], "s", color="0.4", ms=3, label="model, harmonics")
         sources = [self.model_source()] if self.model else []
         transistor = []
         points = self.points("tran") if self.run.has("tran") else []
@@ -796,6 +801,8 @@ class Datasheet:
         if transistor:
             sources.append(self.bench_source("tran", transistor))
         axis.set_xscale("log")
+        axis.set_xlim(500, 2e4)
+        axis.set_ylim(FLOOR_DBC, 5)
         axis.set_xlabel("frequency, Hz")
         axis.set_ylabel("level, dBc")
         axis.grid(True, which="both", alpha=0.3)
@@ -809,7 +816,7 @@ class Datasheet:
         self.write("## Distortion", "",
                    "A 1 kHz bridge signal gives 1 Vpp at OUT (0.4 to 1.4 V). " + " ".join(parts), "",
                    f"![THD spectrum]({name})", "",
-                   f"*Spectrum of OUT against the fundamental. {source}.*", "")
+                   f"*Spectrum of OUT against the fundamental, to 20 kHz and down to {FLOOR_DBC} dBc. {source}.*", "")
 
     def model_section(self):
         if not self.model:
