@@ -168,11 +168,12 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off command (`signoff help`) |
 | ngspice 45 | every bench, with d_cosim for the FSM |
 | xschem 3.4.7 | leaf-cell netlists |
-| Icarus Verilog | the FSM for d_cosim and its test |
+| Icarus Verilog | the FSM for d_cosim and its test, the real-number model, the logic's bench |
 | sky130A under `$PDK_ROOT` | device models and sky130_fd_sc_hd cells |
-| Python 3 with numpy and pytest | measurement scripts and their tests |
+| Python 3 with numpy, pytest and matplotlib | measurement scripts, their tests, and the datasheet's plots |
 | Magic 8.3 | the drawn cells from their scripts, and their merged extraction |
 | netgen, KLayout | LVS and DRC inside `signoff`; KLayout's Python module (`$PYTHON_EXE`) renders layouts |
+| OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys with read_slang, OpenROAD, OpenSTA | the logic's flow on sky130hd and its timing at the slow and fast corners |
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on the pending list.
