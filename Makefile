@@ -23,7 +23,7 @@ corner_name = $(strip $(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNER
 at_args = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim = signoff sim $(CONFIG) $(1) -j $(JOBS) --corner $(corner_name) $(at_args)
 
-.PHONY: all netlist rtl layout extracted drc lvs pex tran noise ac cmrr stab cal startup mc test signoff clean
+.PHONY: all netlist rtl layout extracted drc lvs pex tran noise ac cmrr stab cal startup mc model test signoff clean
 
 all: netlist rtl
 
@@ -83,6 +83,64 @@ tran cal noise ac cmrr stab startup: netlist rtl layout extracted
 mc: netlist rtl layout extracted
 	signoff sim $(CONFIG) cal -j $(JOBS) --corner $(corner_name) --samples 8
 	signoff sim $(CONFIG) cmrr -j $(JOBS) --corner tt --samples 8
+
+# The real-number model's long records, which CI does not run (about 15 minutes on 2 cores):
+#   build/model/thd.csv      frequency_hz,magnitude_dbc: OUT's spectrum at 1 Vpp, 1 kHz, 16
+#                            coherent periods, bins of 62.5 Hz to 20 kHz, dB to the fundamental
+#   build/model/draws.csv    draw,trim1_code,trim2_code,cal_cycles,sat,offset_uv: MODEL_DRAWS
+#                            fixed-seed mismatch draws, each calibrated through the FSM
+#   build/model/drift.csv    temp_c,offset_uv: trimmed at MODEL_PARAMS' temperature, words held
+#                            at MODEL_PARAMS_COLD's and MODEL_PARAMS_HOT's
+#   build/model/summary.txt  name = value: thd_dbc, draws, offset_mean_uv, offset_sigma_uv,
+#                            offset_worst_uv, sat_rate, cycles_max, drift_uv_cold, drift_uv_hot
+#                            (and the three temperatures), then params, mismatch and the
+#                            command lines (tools/model_summary.py)
+# Each CSV starts with '#' lines naming its generator and inputs. The parameter files default
+# to the hand-written development cases (tests/cases/model_params_*.txt, not from a run); set
+# MODEL_PARAMS, MODEL_PARAMS_COLD and MODEL_PARAMS_HOT to the model bench's files at 27, -40
+# and 125 C once it writes them. The mismatch sigmas come from the block benches' 30 fixed-seed
+# samples at tt (opamp_offset and trimdac extracted, rnet and latch on the schematic), read by
+# tools/model_sigmas.py; the latch's is an estimate from how many samples decide +-1 mV.
+MODEL_PARAMS ?= tests/cases/model_params_tt.txt
+MODEL_PARAMS_COLD ?= tests/cases/model_params_cold.txt
+MODEL_PARAMS_HOT ?= tests/cases/model_params_hot.txt
+MODEL_DRAWS ?= 1000
+MODEL_SEED ?= 1
+MODEL_SIGMA_SAMPLES := 30
+MODEL_SOURCES := $(shell sed -e 's|//.*||' model/sources.f)
+
+build/model/model.vvp: model/sources.f $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ -c model/sources.f
+
+# Block runs for the sigmas. The latch bench's +-1 mV delay measures find nothing in a sample
+# whose offset is over 1 mV, so signoff reports that sample failed: its exit is not taken,
+# and tools/model_sigmas.py checks that every sample's log reached its figures.
+build/model/mismatch.txt: tools/model_sigmas.py | netlist layout extracted
+	@mkdir -p build/model/sigma
+	for bench in opamp_offset rnet trimdac; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples $(MODEL_SIGMA_SAMPLES) -j $(JOBS) \
+	    --out build/model/sigma/$$bench > build/model/sigma/$$bench.log 2>&1 \
+	    || { cat build/model/sigma/$$bench.log; exit 1; }; \
+	done
+	-signoff sim $(CONFIG) latch --corner tt --samples $(MODEL_SIGMA_SAMPLES) -j $(JOBS) \
+	  --out build/model/sigma/latch > build/model/sigma/latch.log 2>&1
+	python3 tools/model_sigmas.py build/model/sigma -o $@
+
+model: build/model/model.vvp build/model/mismatch.txt
+	@rm -f build/model/commands.txt
+	@echo "params = $(MODEL_PARAMS)" >> build/model/commands.txt
+	@echo "params_cold = $(MODEL_PARAMS_COLD)" >> build/model/commands.txt
+	@echo "params_hot = $(MODEL_PARAMS_HOT)" >> build/model/commands.txt
+	@echo "mismatch = build/model/mismatch.txt (tools/model_sigmas.py, $(MODEL_SIGMA_SAMPLES) samples at tt)" >> build/model/commands.txt
+	cmd="vvp -n build/model/model.vvp +params=$(MODEL_PARAMS) +mode=thd +out=build/model/thd.csv"; \
+	  echo "command_thd = $$cmd" >> build/model/commands.txt; $$cmd > build/model/thd.log
+	cmd="vvp -n build/model/model.vvp +params=$(MODEL_PARAMS) +mode=draws +draws=$(MODEL_DRAWS) +seed=$(MODEL_SEED) +mismatch=build/model/mismatch.txt +out=build/model/draws.csv"; \
+	  echo "command_draws = $$cmd" >> build/model/commands.txt; $$cmd > build/model/draws.log
+	cmd="vvp -n build/model/model.vvp +params=$(MODEL_PARAMS) +mode=drift +params_cold=$(MODEL_PARAMS_COLD) +params_hot=$(MODEL_PARAMS_HOT) +out=build/model/drift.csv"; \
+	  echo "command_drift = $$cmd" >> build/model/commands.txt; $$cmd > build/model/drift.log
+	python3 tools/model_summary.py build/model -o build/model/summary.txt
+	cat build/model/summary.txt
 
 # The project's test command: every configuration, on the drawn cells' extracted netlists.
 # The configurations run side by side, each into its own log, printed when all have ended:
