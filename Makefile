@@ -84,7 +84,8 @@ mc: netlist rtl layout extracted
 	signoff sim $(CONFIG) cal -j $(JOBS) --corner $(corner_name) --samples 8
 	signoff sim $(CONFIG) cmrr -j $(JOBS) --corner tt --samples 8
 
-# The real-number model's long records, which CI does not run (about 15 minutes on 2 cores):
+# The real-number model's long records, which CI does not run (12 minutes of wall time with
+# JOBS=2, nine of them the 1,000 draws):
 #   build/model/thd.csv      frequency_hz,magnitude_dbc: OUT's spectrum at 1 Vpp, 1 kHz, 16
 #                            coherent periods, bins of 62.5 Hz to 20 kHz, dB to the fundamental
 #   build/model/draws.csv    draw,trim1_code,trim2_code,cal_cycles,sat,offset_uv: MODEL_DRAWS
