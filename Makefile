@@ -100,15 +100,17 @@ mc: netlist rtl layout extracted
 #                            offset_worst_uv, sat_rate, cycles_max, drift_uv_cold, drift_uv_hot
 #                            (and the three temperatures), then params, mismatch and the
 #                            command lines (tools/model_summary.py)
-# Each CSV starts with '#' lines naming its generator and inputs. The parameter files default
-# to the hand-written development cases (tests/cases/model_params_*.txt, not from a run); set
-# MODEL_PARAMS, MODEL_PARAMS_COLD and MODEL_PARAMS_HOT to the model bench's files at 27, -40
-# and 125 C once it writes them. The mismatch sigmas come from the block benches' 30 fixed-seed
-# samples at tt (opamp_offset and trimdac extracted, rnet and latch on the schematic), read by
-# tools/model_sigmas.py; the latch's is an estimate from how many samples decide +-1 mV.
-MODEL_PARAMS ?= tests/cases/model_params_tt.txt
-MODEL_PARAMS_COLD ?= tests/cases/model_params_cold.txt
-MODEL_PARAMS_HOT ?= tests/cases/model_params_hot.txt
+# Each CSV starts with '#' lines naming its generator and inputs. The parameters come from
+# the model bench's block decks at tt and 27, -40 and 125 C (signoff sim ... model --at temp=...,
+# extracted op-amp and DAC), written into build/model/bench; MODEL_PARAMS, MODEL_PARAMS_COLD
+# and MODEL_PARAMS_HOT can name other files. The mismatch sigmas come from the block benches'
+# 30 fixed-seed samples at tt (opamp_offset and trimdac extracted, rnet and latch on the
+# schematic), read by tools/model_sigmas.py; the latch's is an estimate from how many samples
+# decide +-1 mV.
+MODEL_BENCH := build/model/bench/spec/model
+MODEL_PARAMS ?= $(MODEL_BENCH)/tt_temp_27.0/model_params.txt
+MODEL_PARAMS_COLD ?= $(MODEL_BENCH)/tt_temp_-40.0/model_params.txt
+MODEL_PARAMS_HOT ?= $(MODEL_BENCH)/tt_temp_125.0/model_params.txt
 MODEL_DRAWS ?= 1000
 MODEL_SEED ?= 1
 MODEL_SIGMA_SAMPLES := 30
@@ -132,7 +134,13 @@ build/model/mismatch.txt: tools/model_sigmas.py | netlist layout extracted
 	  --out build/model/sigma/latch > build/model/sigma/latch.log 2>&1
 	python3 tools/model_sigmas.py build/model/sigma -o $@
 
-model: build/model/model.vvp build/model/mismatch.txt
+build/model/bench.done: benches/model.py $(wildcard benches/model/*.spice) | netlist layout extracted
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner tt --at temp=-40,27,125 -j $(JOBS) --out build/model/bench \
+	  > build/model/bench.log 2>&1 || { cat build/model/bench.log; exit 1; }
+	touch $@
+
+model: build/model/model.vvp build/model/mismatch.txt build/model/bench.done
 	@rm -f build/model/commands.txt
 	@echo "params = $(MODEL_PARAMS)" >> build/model/commands.txt
 	@echo "params_cold = $(MODEL_PARAMS_COLD)" >> build/model/commands.txt
