@@ -311,3 +311,70 @@ output resistance sets it, and A1's loop gain at 1 kHz (61 dB at ff_hot) is what
 uses. The configuration's row on the op-amp alone is now its phase margin in each loop from
 its loop bench, the specification's figure for a drawn op-amp; the gain budget's miss stands
 in the pending list.
+
+## Real-number model and its bench
+
+**A resistor read with another's current.** The model bench's first network deck tied N2 to
+O1 to measure R2 from O1's source, but left OUT at 0.9 V, so R4's current also flowed into O1's
+source: R2 read 771 ohm against 999 and R1/R2 24.6. Fix: the copy that measures R2 ties N2 and
+OUT to O1, so O1's source feeds R2 alone (R1/R2 then 19.000).
+
+**Secant steps below the printed digits.** The calibration balance is found by secant steps on
+operating points, with each value carried between plots in an ngspice variable. Variables hold
+six digits, so near the root two steps gave the same value and the next divided by zero. Fix:
+`set numdgt=12`, and the steps stop once PA - PB is under 1 uV or two steps agree.
+
+**A dominant pole from the -3 dB point.** A2's open-loop gain falls 3 dB at 35 Hz but crosses
+unity at 12.5 MHz, not at A0 x 35 Hz = 2.6 MHz: between them the response is not one pole. A
+pole taken from the -3 dB point would have put the model's loop gain at 1 kHz a factor of five
+low. Fix: the model's first pole is placed so that its gain at 1 kHz equals the transistors',
+and its second so that its phase margin at unity gain equals theirs (85 degrees at most, since
+A1's nulling zero gives it more than two poles can).
+
+**Icarus and SystemVerilog strings.** Icarus 13 has no string-indexed associative arrays, no
+`getc()`, no package variables assigned as statements, and `case` on a string failed with a
+width mismatch in vvp; a ternary between two string function results inside a comparison
+crashed vvp. Fix: fixed arrays with a name lookup, indexing `s[i]`, package tasks after
+`import`, if/else chains and a helper function.
+
+**`$isunknown` in Icarus.** It flagged fully known vectors as unknown, so all 24 calibrations
+of the logic bench failed. Fix: the reset test asks `^vector === 1'bx`.
+
+**Model speed.** The channel mode first took 88 s, because the trim's balance point was summed
+over 9 bits at every time step. Fix: it is recomputed only when a word changes (25 s), and a
+2 ns step (13 s; 1, 2 and 4 ns gave the same figures to the printed digits).
+
+**Latch samples without a figure.** The latch bench's +-1 mV delay measures find no crossing in
+a sample whose offset is over 1 mV, so 26 of its 30 samples fail; `make model`'s sigma script
+counts the samples that decided to estimate the latch's offset (about 5.5 mV against the plan's
+3 mV). See Latch offset measured, below, for the bench that prints the offset itself.
+
+## Logic flow
+
+**Hold buffers past the limit.** The first flow run stopped in clock-tree repair (RSZ-0060, at
+102 hold buffers): the 1 ns clock uncertainty applied to hold as well as setup asked every path
+for 1 ns of hold margin. Fix: 1 ns for setup, 50 ps for hold; the tree's skew is timed from the
+layout.
+
+**Thin hold slack at the fast corner.** With HOLD_SLACK_MARGIN = 0.1 the hold slack with the
+5 % derate was 62 ps, on the removal check from the reset synchroniser. Fix: 0.25 ns gave
+244 ps at no cost in run time.
+
+## Datasheet and the benches' curves
+
+**Swept .noise.** `noise ... dec` leaves the integrated-noise plot current, so the spectrum is
+not found. Fix: `setplot previous` before reading it.
+
+**`wrdata` of complex vectors.** It writes real and imaginary columns under one name. Fix:
+real vectors (`vdb`, `cph`) made with `let` first.
+
+**CMRR across two .ac plots.** The plot numbers shift with the number of earlier analyses.
+Fix: the differential plot's name is kept (`set differential_plot = $curplot`) and read as
+`{$differential_plot}.out`.
+
+**"Schematic" in sign-off's tables.** values.csv's netlist column and table.md's "met on the
+schematic" appear whenever any cell lacks a layout, even with the op-amp and DAC extracted.
+Fix: the datasheet takes each run's view from its cells.spice header and leaves the words out.
+
+**A run with no values.** `signoff sim cal --samples 0` leaves values.csv with its header
+alone. Fix: the generator accepts an empty table in one folder and fails if no folder has any.
