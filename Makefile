@@ -96,8 +96,11 @@ mc: netlist rtl layout extracted
 #                            fixed-seed mismatch draws, each calibrated through the FSM
 #   build/model/drift.csv    temp_c,offset_uv: trimmed at MODEL_PARAMS' temperature, words held
 #                            at MODEL_PARAMS_COLD's and MODEL_PARAMS_HOT's
+#   build/model/drift_1mv.csv  the same with a 1 mV input offset on A2, which the trim cancels
+#                            at the trim temperature (design review R5)
 #   build/model/summary.txt  name = value: thd_dbc, draws, offset_mean_uv, offset_sigma_uv,
-#                            offset_worst_uv, sat_rate, cycles_max, drift_uv_cold, drift_uv_hot
+#                            offset_worst_uv, sat_rate, cycles_max, drift_uv_cold, drift_uv_hot,
+#                            drift_1mv_uv_cold, drift_1mv_uv_hot
 #                            (and the three temperatures), then params, mismatch and the
 #                            command lines (tools/model_summary.py)
 # Each CSV starts with '#' lines naming its generator and inputs. The parameters come from
@@ -152,6 +155,8 @@ model: build/model/model.vvp build/model/mismatch.txt build/model/bench.done
 	  echo "command_draws = $$cmd" >> build/model/commands.txt; $$cmd > build/model/draws.log
 	cmd="vvp -n build/model/model.vvp +params=$(MODEL_PARAMS) +mode=drift +params_cold=$(MODEL_PARAMS_COLD) +params_hot=$(MODEL_PARAMS_HOT) +out=build/model/drift.csv"; \
 	  echo "command_drift = $$cmd" >> build/model/commands.txt; $$cmd > build/model/drift.log
+	cmd="vvp -n build/model/model.vvp +params=$(MODEL_PARAMS) +mode=drift +params_cold=$(MODEL_PARAMS_COLD) +params_hot=$(MODEL_PARAMS_HOT) +vos_uv=1000 +out=build/model/drift_1mv.csv"; \
+	  echo "command_drift_1mv = $$cmd" >> build/model/commands.txt; $$cmd > build/model/drift_1mv.log
 	python3 tools/model_summary.py build/model -o build/model/summary.txt
 	cat build/model/summary.txt
 

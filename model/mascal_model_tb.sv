@@ -22,7 +22,10 @@
 //            offset_uv); prints the spread.
 //   drift    trim with +params at its temperature, hold the words, then load +params_cold
 //            and +params_hot and read the settled offset at each; +out=FILE gets CSV
-//            (temp_c, offset_uv), one row a file in the order cold, trim, hot.
+//            (temp_c, offset_uv), one row a file in the order cold, trim, hot. +vos_uv=V
+//            (default 0) adds an input offset V to A2's balance at every temperature, as a
+//            threshold mismatch that the trim cancels at the trim temperature (design review
+//            R5: the trim current's input-referred size follows n kT/q, the mismatch does not).
 // A missing or bad plusarg, a parameter file error, a calibration that never ends or an
 // offset that does not settle stops the run with a non-zero exit.
 
@@ -281,22 +284,26 @@ module mascal_model_tb;
 
   task automatic mode_drift();
     string cold_file, hot_file;
-    real off_trim, off_cold, off_hot, t_trim, t_cold, t_hot;
+    real off_trim, off_cold, off_hot, t_trim, t_cold, t_hot, vos_uv;
     if (!$value$plusargs("params_cold=%s", cold_file)) $fatal(1, "model: drift needs +params_cold=FILE");
     if (!$value$plusargs("params_hot=%s", hot_file)) $fatal(1, "model: drift needs +params_hot=FILE");
+    if (!$value$plusargs("vos_uv=%f", vos_uv)) vos_uv = 0.0;
     t_trim = get("temp_c");
+    put("vcal_2", get("vcal_2") + vos_uv * 1e-6);
     calibrate();
     settled_offset(50.0, off_trim);
     load_params(cold_file);
+    put("vcal_2", get("vcal_2") + vos_uv * 1e-6);
     t_cold = get("temp_c");
     settled_offset(100.0, off_cold);
     load_params(hot_file);
+    put("vcal_2", get("vcal_2") + vos_uv * 1e-6);
     t_hot = get("temp_c");
     settled_offset(100.0, off_hot);
     out_fd = $fopen(out_file, "w");
     if (out_fd == 0) $fatal(1, "model: cannot write %s", out_file);
     $fdisplay(out_fd, "# MASCAL model trimmed offset over temperature, words held, written by model/mascal_model_tb.sv (+mode=drift)");
-    $fdisplay(out_fd, "# trimmed with %s; held through %s and %s", params_file, cold_file, hot_file);
+    $fdisplay(out_fd, "# trimmed with %s; held through %s and %s; A2 input offset %.1f uV", params_file, cold_file, hot_file, vos_uv);
     $fdisplay(out_fd, "temp_c,offset_uv");
     $fdisplay(out_fd, "%.1f,%.3f", t_cold, off_cold);
     $fdisplay(out_fd, "%.1f,%.3f", t_trim, off_trim);

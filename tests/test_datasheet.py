@@ -193,7 +193,7 @@ def test_curve_without_its_column_fails(tmp_path, capsys):
     assert "no column gain_curve_db" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("record", ["draws.csv", "drift.csv", "thd.csv", "summary.txt"])
+@pytest.mark.parametrize("record", ["draws.csv", "drift.csv", "drift_1mv.csv", "thd.csv", "summary.txt"])
 def test_missing_model_record_fails(tmp_path, capsys, record):
     case = copy_case(tmp_path)
     (case / "model" / record).unlink()

@@ -186,3 +186,18 @@ def test_garbled_mismatch_file_fails(model, tmp_path):
 
 def test_unknown_mode_fails(model):
     assert run(model, f"+params={TT}", "+mode=nokit", check=False).returncode != 0
+
+
+def test_drift_with_an_offset_on_a2(model, tmp_path):
+    # The same parameters at every temperature: a trimmed 1 mV on A2 must stay trimmed,
+    # and A2's word must move by 1 mV over its 20 uV LSB (hand-written case), 50 codes down
+    nominal = figures(run(model, f"+params={TT}", "+mode=drift", f"+params_cold={TT}",
+                          f"+params_hot={TT}", f"+out={tmp_path / 'nominal.csv'}").stdout)
+    shifted = figures(run(model, f"+params={TT}", "+mode=drift", f"+params_cold={TT}",
+                          f"+params_hot={TT}", "+vos_uv=1000", f"+out={tmp_path / 'shifted.csv'}").stdout)
+    assert int(nominal["trim2_code"]) - int(shifted["trim2_code"]) in (49, 50, 51)
+    assert int(shifted["trim1_code"]) == int(nominal["trim1_code"])
+    assert float(shifted["drift_uv_hot"]) == pytest.approx(0.0, abs=0.05)
+    assert float(shifted["drift_uv_cold"]) == pytest.approx(0.0, abs=0.05)
+    # trimmed to within one LSB of A2
+    assert abs(float(shifted["offset_uv_trim"])) < abs(float(nominal["offset_uv_trim"])) + 20.0

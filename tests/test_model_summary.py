@@ -12,7 +12,8 @@ import model_summary  # noqa: E402
 
 
 def write_records(folder, harmonics=None, offsets=(10.0, -30.0, 20.0), sats=(0, 1, 0),
-                  cycles=(74.5, 74.5, 75.5), drift=((-40, 30.0), (27, 21.0), (125, 1.0))):
+                  cycles=(74.5, 74.5, 75.5), drift=((-40, 30.0), (27, 21.0), (125, 1.0)),
+                  drift_1mv=((-40, -60.0), (27, 20.0), (125, 150.0))):
     folder.mkdir(parents=True, exist_ok=True)
     harmonics = harmonics if harmonics is not None else {2: -80.0, 3: -90.0}
     lines = ["# spectrum, test", "frequency_hz,magnitude_dbc"]
@@ -32,6 +33,8 @@ def write_records(folder, harmonics=None, offsets=(10.0, -30.0, 20.0), sats=(0, 
     (folder / "draws.csv").write_text("\n".join(rows) + "\n")
     rows = ["# drift, test", "temp_c,offset_uv"] + [f"{t},{o}" for t, o in drift]
     (folder / "drift.csv").write_text("\n".join(rows) + "\n")
+    rows = ["# drift with 1 mV on A2, test", "temp_c,offset_uv"] + [f"{t},{o}" for t, o in drift_1mv]
+    (folder / "drift_1mv.csv").write_text("\n".join(rows) + "\n")
     (folder / "commands.txt").write_text("command_thd = vvp -n x +mode=thd\n")
 
 
@@ -58,6 +61,8 @@ def test_known_answers(tmp_path):
     assert float(got["cycles_max"]) == pytest.approx(75.5)
     assert float(got["drift_uv_cold"]) == pytest.approx(9.0)
     assert float(got["drift_uv_hot"]) == pytest.approx(-20.0)
+    assert float(got["drift_1mv_uv_cold"]) == pytest.approx(-80.0)
+    assert float(got["drift_1mv_uv_hot"]) == pytest.approx(130.0)
     assert got["command_thd"] == "vvp -n x +mode=thd"
 
 
@@ -71,9 +76,10 @@ def test_worst_and_drift_in_either_order(tmp_path):
         assert float(got["drift_uv_hot"]) == pytest.approx(-20.0)
 
 
-def test_missing_record_fails(tmp_path):
+@pytest.mark.parametrize("record", ["drift.csv", "drift_1mv.csv"])
+def test_missing_record_fails(tmp_path, record):
     write_records(tmp_path)
-    (tmp_path / "drift.csv").unlink()
+    (tmp_path / record).unlink()
     assert model_summary.main([str(tmp_path)]) != 0
 
 

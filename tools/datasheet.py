@@ -389,6 +389,7 @@ class Model:
     thd: dict
     draws: dict
     drift: dict
+    drift_1mv: dict
     summary: dict
     date: str
 
@@ -400,6 +401,7 @@ def read_model(folder):
                  read_table(folder / "thd.csv", ["frequency_hz", "magnitude_dbc"]),
                  read_table(folder / "draws.csv", ["draw", "trim1_code", "trim2_code", "cal_cycles", "sat", "offset_uv"]),
                  read_table(folder / "drift.csv", ["temp_c", "offset_uv"]),
+                 read_table(folder / "drift_1mv.csv", ["temp_c", "offset_uv"]),
                  summary,
                  datetime.datetime.fromtimestamp((folder / "summary.txt").stat().st_mtime).strftime("%Y-%m-%d %H:%M"))
 
@@ -742,22 +744,32 @@ class Datasheet:
                    f"corner, and the specification's 250 uV (dotted). {source}.*", "")
 
     def drift(self):
-        drift = self.model.drift
+        nominal, trimmed = self.model.drift, self.model.drift_1mv
         figure, axes = self.plots.figure()
         axis = axes[0][0]
-        axis.plot(drift["temp_c"], drift["offset_uv"], "o-", color="tab:blue", ms=3)
+        axis.plot(nominal["temp_c"], nominal["offset_uv"], "o-", color="tab:blue", ms=3,
+                  label="nominal sample")
+        axis.plot(trimmed["temp_c"], trimmed["offset_uv"], "s-", color="tab:red", ms=3,
+                  label="1 mV on A2, trimmed out at power-up")
         axis.set_xlabel("temperature, C")
         axis.set_ylabel("offset, uV")
         axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
         source = f"{self.model_source()}; tree {self.run.commit}"
         name = self.plots.save(figure, "mascal_drift.png", source)
-        span = float(np.max(drift["offset_uv"]) - np.min(drift["offset_uv"]))
+
+        def span(table):
+            return float(np.max(table["offset_uv"]) - np.min(table["offset_uv"]))
+
         self.write("## Offset drift", "",
-                   "The trim is taken once, at power-up. A trim current that cancels a threshold mismatch scales with "
-                   f"temperature, so the trimmed offset drifts. Over the model's record it moves by {span:.3g} uV from "
-                   f"{np.min(drift['temp_c']):g} to {np.max(drift['temp_c']):g} C.", "",
+                   "The trim is taken once, at power-up, and the words are held. A trim current that cancels a "
+                   "threshold mismatch is referred to the input through the first stage's gm, which follows "
+                   "temperature while the mismatch does not, so the trimmed offset drifts in proportion to the "
+                   f"offset that was trimmed. In the model, the nominal sample moves by {span(nominal):.3g} uV from "
+                   f"{np.min(nominal['temp_c']):g} to {np.max(nominal['temp_c']):g} C, and a sample with 1 mV on A2 "
+                   f"trimmed out at {np.median(trimmed['temp_c']):g} C by {span(trimmed):.3g} uV.", "",
                    f"![Offset drift]({name})", "",
-                   f"*Input-referred offset against temperature after a trim at power-up. {source}.*", "")
+                   f"*Input-referred offset against temperature after a trim at power-up, words held. {source}.*", "")
 
     def decision_noise(self, noise_curves):
         self.write("## Decision noise (estimate)", "",

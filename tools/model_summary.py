@@ -5,6 +5,7 @@ Reads, in one folder (build/model):
   thd.csv      frequency_hz, magnitude_dbc (the model's thd mode; '#' lines first)
   draws.csv    draw, trim1_code, trim2_code, cal_cycles, sat, offset_uv (draws mode)
   drift.csv    temp_c, offset_uv: three rows, the trim temperature between the other two
+  drift_1mv.csv  the same with a 1 mV input offset on A2 cancelled by the trim
   commands.txt "name = command line" lines, copied as they are
 and writes "name = value" lines:
   thd_dbc          power sum of harmonics 2 to 10 of the largest bin, dBc
@@ -13,6 +14,7 @@ and writes "name = value" lines:
                    magnitude), sat_rate (share of draws with SAT), cycles_max
   drift_uv_cold, drift_uv_hot   offset at the coldest and hottest rows less the offset at
                    the trim temperature, words held
+  drift_1mv_uv_cold, drift_1mv_uv_hot   the same from drift_1mv.csv
 Exits non-zero when a file is missing or a row is garbled.
 """
 
@@ -79,17 +81,21 @@ def draw_figures(rows):
     }
 
 
-def drift_figures(rows):
+def drift_figures(rows, name="drift", record="drift.csv"):
     if len(rows) != 3 or len({r["temp_c"] for r in rows}) != 3:
-        raise SummaryError("drift.csv: needs three rows at three temperatures")
+        raise SummaryError(f"{record}: needs three rows at three temperatures")
     cold, trim, hot = sorted(rows, key=lambda r: r["temp_c"])
-    return {
-        "drift_temp_cold_c": cold["temp_c"],
-        "drift_temp_trim_c": trim["temp_c"],
-        "drift_temp_hot_c": hot["temp_c"],
-        "drift_uv_cold": cold["offset_uv"] - trim["offset_uv"],
-        "drift_uv_hot": hot["offset_uv"] - trim["offset_uv"],
+    figures = {
+        f"{name}_temp_cold_c": cold["temp_c"],
+        f"{name}_temp_trim_c": trim["temp_c"],
+        f"{name}_temp_hot_c": hot["temp_c"],
+        f"{name}_uv_cold": cold["offset_uv"] - trim["offset_uv"],
+        f"{name}_uv_hot": hot["offset_uv"] - trim["offset_uv"],
     }
+    if name != "drift":  # the temperatures are printed once, with the nominal record
+        for key in ("temp_cold_c", "temp_trim_c", "temp_hot_c"):
+            del figures[f"{name}_{key}"]
+    return figures
 
 
 def commands(path):
@@ -109,8 +115,10 @@ def summary(folder):
     figures.update(draw_figures(read_csv(
         folder / "draws.csv", ["draw", "trim1_code", "trim2_code", "cal_cycles", "sat", "offset_uv"])))
     figures.update(drift_figures(read_csv(folder / "drift.csv", ["temp_c", "offset_uv"])))
+    figures.update(drift_figures(read_csv(folder / "drift_1mv.csv", ["temp_c", "offset_uv"]),
+                                 "drift_1mv", "drift_1mv.csv"))
     lines = ["# MASCAL model records, written by tools/model_summary.py from thd.csv, draws.csv,",
-             "# drift.csv and commands.txt (make model)"]
+             "# drift.csv, drift_1mv.csv and commands.txt (make model)"]
     for name, value in figures.items():
         lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
     lines.extend(commands(folder / "commands.txt"))

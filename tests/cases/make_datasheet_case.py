@@ -115,6 +115,8 @@ def write_model():
         f"{draw},{255 + draw % 7},{250 + draw % 5},74.5,0,{offset:.3f}\n" for draw, offset in enumerate(offsets, start=1)))
     (MODEL / "drift.csv").write_text("temp_c,offset_uv\n" + "".join(
         f"{temp},{0.33 * (temp - 27):.3f}\n" for temp in (-40, 0, 27, 85, 125)))
+    (MODEL / "drift_1mv.csv").write_text("temp_c,offset_uv\n" + "".join(
+        f"{temp},{1.4 * (temp - 27):.3f}\n" for temp in (-40, 27, 125)))
     (MODEL / "summary.txt").write_text("corner = tt\nthd_dbc = -88.5\ncommand_thd = vvp -n build/model/thd.vvp\n"
                                        "draws = 40\n")
 
