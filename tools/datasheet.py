@@ -38,7 +38,7 @@ FOOTER_WIDTH = 150
 FLOOR_DBC = -160
 
 # Command benches whose view is fixed by what they run
-COMMAND_VIEWS = {"model": "model against extracted transistors", "logic": "logic (Icarus)", "flow": "logic (routed)"}
+COMMAND_VIEWS = {"logic": "logic (Icarus)", "flow": "logic (routed)"}
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
@@ -276,7 +276,9 @@ def view_of(folder, bench):
     if not cells.is_file():
         raise DataError(f"{cells}: no such file")
     extracted = re.findall(r"(?m)^\*\s*(\w+), extracted", cells.read_text(errors="replace"))
-    return f"extracted ({', '.join(extracted)})" if extracted else "schematic"
+    view = f"extracted ({', '.join(extracted)})" if extracted else "schematic"
+    # The model bench runs the model beside the transistors that its parameters come from
+    return f"model against transistors, {view}" if bench == "model" else view
 
 
 def run_view(run):
