@@ -113,8 +113,11 @@ C {devices/lab_pin.sym} 380 -130 0 0 {name=l18 lab=XP}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l19 lab=DIP}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l20 lab=VSS}
 T {cross pair NMOS, 4/0.5 for matching
-(18 mV at minimum size); its offset
-is divided by the pair's gain} 360 -80 0 0 0.15 0.15 {}
+(18 mV at minimum size); its offset is
+divided by the pair's gain (1.1 of 2.4 mV
+at CM 1.03 V with the 8/0.75 pair); 8/1
+cut 3.45 to 3.04 mV at 1.45 V only and
+slowed ss_cold to 30 ns, so 4/0.5 stays} 360 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -130 0 0 {name=MNXP
 L=0.5
 W=4
@@ -174,8 +177,8 @@ C {devices/lab_pin.sym} 820 -130 0 1 {name=l32 lab=VDD}
 T {precharge DIN, same} 760 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=MINP
 L=0.75
-W=8
-nf=4
+W=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -190,14 +193,14 @@ C {devices/lab_pin.sym} 420 30 0 1 {name=l33 lab=DIP}
 C {devices/lab_pin.sym} 380 60 0 0 {name=l34 lab=INP}
 C {devices/lab_pin.sym} 420 90 0 1 {name=l35 lab=TAIL}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l36 lab=VSS}
-T {input pair, standard Vt: sigma Vt 1.4 mV
-at 6 um2 (low Vt matches 1.8x worse);
-at CM 0.70 V, ss_cold (Vt 0.71 V) it
-still decides 1 mV in 10 ns} 360 110 0 0 0.15 0.15 {}
+T {input pair, standard Vt (low Vt matches 1.8x worse), 24/0.75 in
+2 um fingers: sigma Vt 0.79 mV at 18 um2. It sets the offset: 8/0.75
+gave sigma 2.4 mV at CM 1.03 V, 3.45 at 1.45 V (2.3, 2.7 of it the pair);
+3x the area, at the same tail, also integrates longer: 1.33, 1.94 mV} 360 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MINN
 L=0.75
-W=8
-nf=4
+W=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -231,13 +234,15 @@ C {devices/lab_pin.sym} 480 230 0 0 {name=l42 lab=STROBE}
 C {devices/lab_pin.sym} 520 260 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l44 lab=VSS}
 T {tail switch, off in precharge: no static current.
-W = 1 lets the pair's channel form over ~1 ns,
-in step with the dummies (W = 4: 11 mV kick at tt)} 460 280 0 0 0.15 0.15 {}
+W = 1 kept with the 3x pair: the lower current density
+gives the pair more gain over the cross pair (W = 3:
+sigma 2.88 mV at CM 1.45 V); the pair's channel
+still forms in step with the dummies} 460 280 0 0 0.15 0.15 {}
 T {kickback compensation} 200 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=MKP
 L=0.75
-W=8
-nf=4
+W=18
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -252,15 +257,16 @@ C {devices/lab_pin.sym} 220 530 0 1 {name=l45 lab=STD}
 C {devices/lab_pin.sym} 180 560 0 0 {name=l46 lab=INP}
 C {devices/lab_pin.sym} 220 590 0 1 {name=l47 lab=STD}
 C {devices/lab_pin.sym} 220 560 0 1 {name=l48 lab=VSS}
-T {dummy, the pair's size: its channel, formed in
-precharge (S, D at STD = 0), gives back the
-charge that the pair's channel takes from INP
-as STROBE rises, and takes it as STROBE falls
-(peak kick 20 -> 6 mV at ff_hot, CM 1.45 V)} 160 610 0 0 0.15 0.15 {}
+T {dummy, 3/4 of the pair (18/0.75): its channel, formed
+in precharge (S, D at STD = 0), gives back the charge
+that the pair's channel takes from INP as STROBE rises,
+and takes it as STROBE falls; the narrow tail leaves the
+pair short of its full charge: the pair's size kicked
+17 mV at tt against 10 (9-11 mV at tt, ss_cold, ff_hot)} 160 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 560 0 0 {name=MKN
 L=0.75
-W=8
-nf=4
+W=18
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -317,7 +323,7 @@ C {devices/lab_pin.sym} 920 700 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 920 670 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 500 0 0 {name=MPD2
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -334,10 +340,11 @@ C {devices/lab_pin.sym} 1080 500 0 0 {name=l62 lab=STB}
 C {devices/lab_pin.sym} 1120 530 0 1 {name=l63 lab=STD}
 C {devices/lab_pin.sym} 1120 500 0 1 {name=l64 lab=VDD}
 T {drives the dummies'
-2 x ~60 fF in ~0.3 ns} 1060 550 0 0 0.15 0.15 {}
+2 x ~120 fF in ~0.3 ns
+(W = 4: 13 mV kick at ss_cold)} 1060 550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 670 0 0 {name=MND2
 L=0.15
-W=1
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

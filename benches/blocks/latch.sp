@@ -1,24 +1,39 @@
-MASCAL latch: decision delay, small-input decisions, kickback, idle current
+MASCAL latch: offset, decision delay 1 mV beyond the trip point, small-input decisions, kickback, idle current
+
+* The offset is the differential input INP - INN at which the decision flips (offset_mv,
+* signed), found by bisection over single strobes at three common modes: 1.03 V, where
+* the op-amp's first stage holds PA and PB during calibration at tt (offset_mv), and
+* 0.70 and 1.45 V, the ends of its range over the corners (0.69 V at ss_cold, 1.41 V at
+* ff_hot; offset_lo_mv, offset_hi_mv). The sequence that follows then runs each input
+* about its own common mode's trip point, so that 1 mV is 1 mV beyond the trip point in
+* every sample. A trip point outside +-30 mV sets 999 mV, and the sequence then finds no
+* crossing, so the run fails.
+
+.param search=0 cms=1.03 ds=0 off_lo=0 off_hi=0 tstrobe=0.5u
 
 * The cell's own supply, apart from the kit buffers', for its idle current
 vsup vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 
 * Strobe at 1 MHz, high for the second half of each period, through a kit buffer as the FSM drives it
-vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+vclk clk 0 pulse(0 {vdd} {tstrobe} 1n 1n 0.5u 1u)
 xstrobe clk 0 0 vbuf vbuf strobe sky130_fd_sc_hd__buf_2
 
-* Inputs, changed 0.2 us into each precharge phase (strobe rises at k + 0.5 us):
+* Sequence inputs, changed 0.2 us into each precharge phase (strobe rises at k + 0.5 us),
+* the difference about the trip point at each common mode:
 * period        0     1     2     3       4       5       6       7     8
 * common mode   0.70  0.70  0.70  0.70    0.70    1.45    1.45    1.45  1.45
 * difference    -1mV  +1mV  -1mV  +0.5mV  -0.5mV  +0.5mV  -0.5mV  +1mV  -1mV
 * The signs alternate, so OUT must move at every strobe.
 vcm cm 0 pwl(0 0.70 5.2u 0.70 5.21u 1.45)
-vdif dif 0 pwl(0 -1m 1.2u -1m 1.21u 1m 2.2u 1m 2.21u -1m 3.2u -1m 3.21u 0.5m
-+ 4.2u 0.5m 4.21u -0.5m 5.2u -0.5m 5.21u 0.5m 6.2u 0.5m 6.21u -0.5m
-+ 7.2u -0.5m 7.21u 1m 8.2u 1m 8.21u -1m)
-bsp sp 0 v = v(cm) + v(dif) / 2
-bsn sn 0 v = v(cm) - v(dif) / 2
+vdif dif 0 pwl(0 {off_lo-1m} 1.2u {off_lo-1m} 1.21u {off_lo+1m} 2.2u {off_lo+1m}
++ 2.21u {off_lo-1m} 3.2u {off_lo-1m} 3.21u {off_lo+0.5m} 4.2u {off_lo+0.5m}
++ 4.21u {off_lo-0.5m} 5.2u {off_lo-0.5m} 5.21u {off_hi+0.5m} 6.2u {off_hi+0.5m}
++ 6.21u {off_hi-0.5m} 7.2u {off_hi-0.5m} 7.21u {off_hi+1m} 8.2u {off_hi+1m} 8.21u {off_hi-1m})
+
+* In the search (search = 1) both inputs are constant: common mode cms, difference ds
+bsp sp 0 v = {search} > 0.5 ? {cms} + {ds} / 2 : v(cm) + v(dif) / 2
+bsn sn 0 v = {search} > 0.5 ? {cms} - {ds} / 2 : v(cm) - v(dif) / 2
 
 * Source as the op-amp's first-stage nodes look: 5 kohm || 2 pF a side
 rsp sp inp 5k
@@ -44,6 +59,69 @@ bkn kn 0 v = abs(v(inn) - v(sn))
 
 .control
 set num_threads=1
+
+* Trip point search: one strobe a run, rising 50 ns in (input constant from the operating
+* point), OUT read 200 ns later, at the run's last point; 12 halvings of +-30 mV leave
+* 15 uV. Between runs only
+* the parameters change; the sample keeps its mismatch.
+alterparam search = 1
+alterparam tstrobe = 50n
+set trips = ( )
+foreach cmv 0.70 1.03 1.45
+  alterparam cms = $cmv
+  set lo = -30m
+  set hi = 30m
+  set bad = 0
+  * the bounds themselves: OUT low at -30 mV and high at +30 mV, or no trip point in range
+  foreach bound -30m 30m
+    alterparam ds = $bound
+    reset
+    tran 0.1n 0.25u 0 1n
+    let hib = v(out)[length(v(out)) - 1] gt v(vdd)[0] / 2
+    let want = $bound gt 0
+    if hib ne want
+      set bad = 1
+    end
+    destroy
+  end
+  repeat 12
+    let mid = ($lo + $hi) / 2
+    set midv = $&mid
+    alterparam ds = $midv
+    reset
+    tran 0.1n 0.25u 0 1n
+    if v(out)[length(v(out)) - 1] gt v(vdd)[0] / 2
+      set hi = $midv
+    else
+      set lo = $midv
+    end
+    destroy
+  end
+  let trip = ($lo + $hi) / 2
+  if $bad eq 1
+    let trip = 0.999
+    echo "latch: no trip point within +-30 mV at common mode $cmv"
+  end
+  set trips = ( $trips $&trip )
+end
+let offset_lo_mv = $trips[1] * 1e3
+let offset_mv = $trips[2] * 1e3
+let offset_hi_mv = $trips[3] * 1e3
+
+* The sequence about each sample's trip points (clamped to the search range)
+let tlo = $trips[1]
+let thi = $trips[3]
+if abs(tlo) gt 30m
+  let tlo = 0
+end
+if abs(thi) gt 30m
+  let thi = 0
+end
+alterparam off_lo = $&tlo
+alterparam off_hi = $&thi
+alterparam search = 0
+alterparam tstrobe = 0.5u
+reset
 tran 0.1n 9.5u 0 1n
 let half = v(vdd)[0] / 2
 
@@ -57,7 +135,7 @@ compose t_m1 values $&t_m1_lo $&t_m1_hi
 let dly_p1mv_ns = vecmax(t_p1) * 1e9
 let dly_m1mv_ns = vecmax(t_m1) * 1e9
 
-* Decisions on 0.5 mV, read 490 ns after the strobe rises
+* Decisions 0.5 mV either side of the trip point, read 490 ns after the strobe rises
 meas tran o_p05_lo find v(out) at=3.99u
 meas tran o_m05_lo find v(out) at=4.99u
 meas tran o_p05_hi find v(out) at=5.99u
@@ -79,6 +157,7 @@ let kick_mv = vecmax(kicks) * 1e3
 meas tran i_idle avg i(vsup) from=9.1u to=9.45u
 let idle_ua = abs(i_idle) * 1e6
 
+print offset_mv offset_lo_mv offset_hi_mv
 print dly_p1mv_ns dly_m1mv_ns
 print ok_p05_lo ok_m05_lo ok_p05_hi ok_m05_hi
 print kick_mv idle_ua
