@@ -262,7 +262,7 @@ in precharge (S, D at STD = 0), gives back the charge
 that the pair's channel takes from INP as STROBE rises,
 and takes it as STROBE falls; the narrow tail leaves the
 pair short of its full charge: the pair's size kicked
-17 mV at tt against 10 (9-11 mV at tt, ss_cold, ff_hot)} 160 610 0 0 0.15 0.15 {}
+13-16 mV at tt, ss_cold, ff_hot against 9-11 mV} 160 610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 560 0 0 {name=MKN
 L=0.75
 W=18

@@ -6,7 +6,7 @@ MASCAL latch: offset, decision delay 1 mV beyond the trip point, small-input dec
 * 0.70 and 1.45 V, the ends of its range over the corners (0.69 V at ss_cold, 1.41 V at
 * ff_hot; offset_lo_mv, offset_hi_mv). The sequence that follows then runs each input
 * about its own common mode's trip point, so that 1 mV is 1 mV beyond the trip point in
-* every sample. A trip point outside +-30 mV sets 999 mV, and the sequence then finds no
+* every sample. A trip point outside +-20 mV sets 999 mV, and the sequence then finds no
 * crossing, so the run fails.
 
 .param search=0 cms=1.03 ds=0 off_lo=0 off_hi=0 tstrobe=0.5u
@@ -61,22 +61,22 @@ bkn kn 0 v = abs(v(inn) - v(sn))
 set num_threads=1
 
 * Trip point search: one strobe a run, rising 50 ns in (input constant from the operating
-* point), OUT read 200 ns later, at the run's last point; 12 halvings of +-30 mV leave
-* 15 uV. Between runs only
+* point), OUT read 100 ns later, at the run's last point (1 mV decides in 6 ns at ss_cold);
+* 10 halvings of +-20 mV leave 39 uV, an eighth of the 0.5 mV decisions below. Between runs only
 * the parameters change; the sample keeps its mismatch.
 alterparam search = 1
 alterparam tstrobe = 50n
 set trips = ( )
 foreach cmv 0.70 1.03 1.45
   alterparam cms = $cmv
-  set lo = -30m
-  set hi = 30m
+  set lo = -20m
+  set hi = 20m
   set bad = 0
-  * the bounds themselves: OUT low at -30 mV and high at +30 mV, or no trip point in range
-  foreach bound -30m 30m
+  * the bounds themselves: OUT low at -20 mV and high at +20 mV, or no trip point in range
+  foreach bound -20m 20m
     alterparam ds = $bound
     reset
-    tran 0.1n 0.25u 0 1n
+    tran 0.1n 0.15u 0 1n
     let hib = v(out)[length(v(out)) - 1] gt v(vdd)[0] / 2
     let want = $bound gt 0
     if hib ne want
@@ -84,12 +84,12 @@ foreach cmv 0.70 1.03 1.45
     end
     destroy
   end
-  repeat 12
+  repeat 10
     let mid = ($lo + $hi) / 2
     set midv = $&mid
     alterparam ds = $midv
     reset
-    tran 0.1n 0.25u 0 1n
+    tran 0.1n 0.15u 0 1n
     if v(out)[length(v(out)) - 1] gt v(vdd)[0] / 2
       set hi = $midv
     else
@@ -100,7 +100,7 @@ foreach cmv 0.70 1.03 1.45
   let trip = ($lo + $hi) / 2
   if $bad eq 1
     let trip = 0.999
-    echo "latch: no trip point within +-30 mV at common mode $cmv"
+    echo "latch: no trip point within +-20 mV at common mode $cmv"
   end
   set trips = ( $trips $&trip )
 end
@@ -111,10 +111,10 @@ let offset_hi_mv = $trips[3] * 1e3
 * The sequence about each sample's trip points (clamped to the search range)
 let tlo = $trips[1]
 let thi = $trips[3]
-if abs(tlo) gt 30m
+if abs(tlo) gt 20m
   let tlo = 0
 end
-if abs(thi) gt 30m
+if abs(thi) gt 20m
   let thi = 0
 end
 alterparam off_lo = $&tlo
