@@ -108,8 +108,7 @@ mc: netlist rtl layout extracted
 # extracted op-amp and DAC), written into build/model/bench; MODEL_PARAMS, MODEL_PARAMS_COLD
 # and MODEL_PARAMS_HOT can name other files. The mismatch sigmas come from the block benches'
 # 30 fixed-seed samples at tt (opamp_offset and trimdac extracted, rnet and latch on the
-# schematic), read by tools/model_sigmas.py; the latch's is an estimate from how many samples
-# decide +-1 mV.
+# schematic), read by tools/model_sigmas.py.
 MODEL_BENCH := build/model/bench/spec/model
 MODEL_PARAMS ?= $(MODEL_BENCH)/tt_temp_27.0/model_params.txt
 MODEL_PARAMS_COLD ?= $(MODEL_BENCH)/tt_temp_-40.0/model_params.txt
@@ -123,18 +122,14 @@ build/model/model.vvp: model/sources.f $(MODEL_SOURCES)
 	@mkdir -p build/model
 	iverilog -g2012 -Wall -o $@ -c model/sources.f
 
-# Block runs for the sigmas. The latch bench's +-1 mV delay measures find nothing in a sample
-# whose offset is over 1 mV, so signoff reports that sample failed: its exit is not taken,
-# and tools/model_sigmas.py checks that every sample's log reached its figures.
+# Block runs for the sigmas, 30 fixed-seed samples each at tt
 build/model/mismatch.txt: tools/model_sigmas.py | netlist layout extracted
 	@mkdir -p build/model/sigma
-	for bench in opamp_offset rnet trimdac; do \
+	for bench in opamp_offset rnet trimdac latch; do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples $(MODEL_SIGMA_SAMPLES) -j $(JOBS) \
 	    --out build/model/sigma/$$bench > build/model/sigma/$$bench.log 2>&1 \
 	    || { cat build/model/sigma/$$bench.log; exit 1; }; \
 	done
-	-signoff sim $(CONFIG) latch --corner tt --samples $(MODEL_SIGMA_SAMPLES) -j $(JOBS) \
-	  --out build/model/sigma/latch > build/model/sigma/latch.log 2>&1
 	python3 tools/model_sigmas.py build/model/sigma -o $@
 
 build/model/bench.done: benches/model.py $(wildcard benches/model/*.spice) | netlist layout extracted

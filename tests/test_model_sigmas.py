@@ -10,7 +10,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import model_sigmas  # noqa: E402
 
-LATCH_FAIL = " meas tran t_m1_lo trig v(strobe) val=9.000000e-01 rise=3 targ v(out) val=9.000000e-01 td=2.45u fall=1 failed!"
 
 
 def write_bench(root, bench, logs):
@@ -20,35 +19,35 @@ def write_bench(root, bench, logs):
         (run / "run.log").write_text("Circuit: test\nNo. of Data Rows : 1\n" + text + "\n")
 
 
-def write_all(root, vos=None, ratio1=None, ratio2=None, dnl=None, latch_decided=12, n=12):
+def write_all(root, vos=None, ratio1=None, ratio2=None, dnl=None, latch=None, n=12):
     vos = vos if vos is not None else [100.0 * (i - (n - 1) / 2) for i in range(n)]
     ratio1 = ratio1 if ratio1 is not None else [0.1 * (-1) ** i for i in range(n)]
     ratio2 = ratio2 if ratio2 is not None else [0.1 * (-1) ** i for i in range(n)]
     dnl = dnl if dnl is not None else [0.5] * n
+    latch = latch if latch is not None else [1.5 * (-1) ** i for i in range(n)]
     write_bench(root, "opamp_offset", [f"vos_uv = {v:.6e}\nbalance_mv = 1.0" for v in vos])
     write_bench(root, "rnet", [f"ratio1_err_pct = {a}\nratio2_err_pct = {b}" for a, b in zip(ratio1, ratio2)])
     write_bench(root, "trimdac", [f"i_lsb_na = 10\ndnl_mid_lsb = {d}" for d in dnl])
-    write_bench(root, "latch", [("" if i < latch_decided else LATCH_FAIL + "\n") + "ok_p05_lo = 1\nok_m05_lo = 0"
-                                for i in range(n)])
+    write_bench(root, "latch", [f"offset_mv = {v}\noffset_lo_mv = 0.1\noffset_hi_mv = 0.2" for v in latch])
 
 
 def test_known_answers(tmp_path):
     vos = [-300.0, 300.0] * 6
-    write_all(tmp_path, vos=vos, dnl=[math.sqrt(511) * 0.02] * 12, latch_decided=6)
+    write_all(tmp_path, vos=vos, dnl=[math.sqrt(511) * 0.02] * 12, latch=[-2.0, 2.0] * 6)
     assert model_sigmas.sigma_vos(tmp_path)[0] == pytest.approx(statistics.stdev(vos) * 1e-6)
     # 0.1 % both ways in both networks: sample sigma 0.1 * sqrt(12/11) %
     assert model_sigmas.sigma_ratio(tmp_path)[0] == pytest.approx(1e-3 * math.sqrt(12 / 11))
     assert model_sigmas.sigma_bit(tmp_path)[0] == pytest.approx(0.02)
-    sigma, n, decided = model_sigmas.sigma_latch(tmp_path)
-    assert (n, decided) == (12, 6)
-    p = 6.5 / 13
-    assert sigma == pytest.approx(1e-3 / statistics.NormalDist().inv_cdf((1 + p) / 2))
+    sigma, n = model_sigmas.sigma_latch(tmp_path)
+    assert n == 12
+    # +-2 mV: sample sigma 2 * sqrt(12/11) mV, in volts
+    assert sigma == pytest.approx(2e-3 * math.sqrt(12 / 11))
 
 
-def test_latch_fewer_decided_gives_wider_sigma(tmp_path):
-    write_all(tmp_path / "a", latch_decided=10)
-    write_all(tmp_path / "b", latch_decided=2)
-    assert model_sigmas.sigma_latch(tmp_path / "b")[0] > 2 * model_sigmas.sigma_latch(tmp_path / "a")[0]
+def test_latch_sigma_reads_the_offset_not_the_other_common_modes(tmp_path):
+    write_all(tmp_path / "a", latch=[1.0 * (-1) ** i for i in range(12)])
+    write_all(tmp_path / "b", latch=[3.0 * (-1) ** i for i in range(12)])
+    assert model_sigmas.sigma_latch(tmp_path / "b")[0] == pytest.approx(3 * model_sigmas.sigma_latch(tmp_path / "a")[0])
 
 
 def test_ratio_pools_both_networks(tmp_path):
@@ -96,7 +95,7 @@ def test_garbled_figure_fails(tmp_path):
 
 def test_too_few_samples_fails(tmp_path):
     write_all(tmp_path, n=5, vos=[1.0, 2.0, 3.0, 4.0, 5.0], ratio1=[0.1] * 5, ratio2=[0.1] * 5,
-              dnl=[0.1] * 5, latch_decided=5)
+              dnl=[0.1] * 5, latch=[0.5] * 5)
     assert model_sigmas.main([str(tmp_path)]) != 0
 
 

@@ -13,12 +13,9 @@ table (+mismatch=FILE): one "name = value" a line, SI units.
   sigma_bit      relative sigma of one LSB unit of the trim DAC: the model gives bit j an
                  error of sigma_bit * sqrt(2^j) LSB, so the mid-code step 255 -> 256 has
                  sqrt(511) sigma_bit LSB of DNL; from the rms of trimdac's dnl_mid_lsb
-  sigma_latch_v  an estimate, not a measurement: the latch bench prints no offset, but a
-                 sample whose +1 mV and -1 mV decisions both come out right at both common
-                 modes (none of its delay measures t_p1_lo, t_m1_lo, t_p1_hi, t_m1_hi is
-                 reported 'failed' by ngspice: OUT moved at each strobe) has |offset| < 1 mV.
-                 With k of n such samples, p = (k + 0.5) / (n + 1) and
-                 sigma = 1 mV / z((1 + p) / 2).
+  sigma_latch_v  sample standard deviation of the latch bench's offset_mv (each sample's
+                 trip point at the common mode where the first stage holds PA and PB during
+                 calibration, found by bisection in the bench)
 
 Exits non-zero when a bench's folder, a sample's log or one of its figures is missing or
 garbled, or fewer than 10 samples were found.
@@ -32,8 +29,6 @@ import sys
 from pathlib import Path
 
 MIN_SAMPLES = 10
-LATCH_STEP_V = 1e-3
-LATCH_FAILED = re.compile(r"meas\s+tran\s+t_[pm]1_(lo|hi)\b.*failed")
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -106,17 +101,8 @@ def sigma_bit(root):
 
 
 def sigma_latch(root):
-    logs = sample_logs(root, "latch")
-    decided = 0
-    for log in logs:
-        # ok_p05_lo shows that the run went through to its figures
-        figures(log, ["ok_p05_lo"])
-        if not LATCH_FAILED.search(log.read_text(errors="replace")):
-            decided += 1
-    n = len(logs)
-    p = (decided + 0.5) / (n + 1)
-    z = statistics.NormalDist().inv_cdf((1.0 + p) / 2.0)
-    return LATCH_STEP_V / z, n, decided
+    values = column(sample_logs(root, "latch"), "offset_mv")
+    return statistics.stdev(values) * 1e-3, len(values)
 
 
 def main(argv=None):
@@ -128,15 +114,14 @@ def main(argv=None):
         vos, n_vos = sigma_vos(args.folder)
         ratio, n_ratio = sigma_ratio(args.folder)
         bit, n_bit = sigma_bit(args.folder)
-        latch, n_latch, decided = sigma_latch(args.folder)
+        latch, n_latch = sigma_latch(args.folder)
     except SigmaError as error:
         print(f"model_sigmas: {error}", file=sys.stderr)
         return 1
     text = "\n".join([
         "# MASCAL model mismatch sigmas, written by tools/model_sigmas.py from the block benches'",
         f"# sample runs in {args.folder} (signoff sim ... --samples N, one folder a bench).",
-        f"# opamp_offset {n_vos} samples, rnet {n_ratio}, trimdac {n_bit}, latch {n_latch}",
-        f"# ({decided} of whose samples decided +-1 mV both ways; sigma_latch_v is an estimate from that count).",
+        f"# opamp_offset {n_vos} samples, rnet {n_ratio}, trimdac {n_bit}, latch {n_latch}.",
         f"sigma_vos_v = {vos:.4g}",
         f"sigma_ratio = {ratio:.4g}",
         f"sigma_latch_v = {latch:.4g}",

@@ -139,8 +139,8 @@ stage's integrated output, hundreds of millivolts, so the channel benches keep t
 
 **Offset σ of 6 mV.** The first pair was small low-Vt NMOS with minimum-size cross-coupled devices.
 The low-Vt NMOS matches 1.8 times worse than the standard one, and minimum-size cross devices have
-σVt of 13-18 mV. Fix: a standard-Vt pair of 8/0.75 and cross pairs of 4/0.5, σ 2.0-2.4 mV over 30
-samples at tt.
+σVt of 13-18 mV. Fix: a standard-Vt pair of 8/0.75 and cross pairs of 4/0.5: σ 2.4 mV at the
+common mode 1.03 V and 3.45 mV at 1.45 V over 30 samples at tt, once the bench measured it (below).
 
 **Kickback of 20 mV peak at ff_hot.** The pair's channel charge (about 50 fC) was drawn from the
 inputs when STROBE rose. Fix: dummy devices of the pair's size on each input, switched by STROBE
@@ -150,6 +150,23 @@ the other way.
 
 **Idle current of 1.2 uA at ff_hot.** Standard-Vt PMOS in the latch's logic leak about 180 nA/um at
 125 C. Fix: pfet_01v8_hvt in all the latch's logic, 8 nA.
+
+**Delay measures with no crossing in 26 of 30 samples.** The bench drove +-1 mV about zero, but
+offsets of sigma 2.2-3.5 mV put most samples' trip points beyond 1 mV, so OUT never moved and
+those runs failed; a sigma estimated from the count that decided (5.5 mV) also mixed the bench's
+two common modes. Fix: the bench finds each sample's trip point by bisection over single strobes
+(+-20 mV, ten halvings) at 1.03, 0.70 and 1.45 V, prints it, and runs its delay and 0.5 mV
+checks about it.
+
+**Offset sigma 3.45 mV at the common mode 1.45 V** (3.31 at ff_hot), against the plan's 3 mV:
+there the pair integrates least and the cross NMOS's mismatch is divided by a gain of about 1.3.
+Fix: input pair 24/0.75 on the same W = 1 tail: sigma 1.34, 1.21 and 1.94 mV at 1.03, 0.70 and
+1.45 V at tt; decisions at ss_cold within 6.2 ns.
+
+**Kickback of 27-47 mV from the first resize.** A pair four times wider with its tail and dummy
+driver scaled alike upset the dummies' timing, and the wider tail raised the current density,
+leaving 2.9 mV at 1.45 V. Fix: the tail kept at W = 1 and the dummies at 3/4 of the pair
+(9-11 mV). Cross pairs of 8/1 were also tried: 3.04 mV at 1.45 V and 30 ns at ss_cold, not taken.
 
 ## Calibration logic and benches
 
@@ -344,10 +361,11 @@ of the logic bench failed. Fix: the reset test asks `^vector === 1'bx`.
 over 9 bits at every time step. Fix: it is recomputed only when a word changes (25 s), and a
 2 ns step (13 s; 1, 2 and 4 ns gave the same figures to the printed digits).
 
-**Latch samples without a figure.** The latch bench's +-1 mV delay measures find no crossing in
-a sample whose offset is over 1 mV, so 26 of its 30 samples fail; `make model`'s sigma script
-counts the samples that decided to estimate the latch's offset (about 5.5 mV against the plan's
-3 mV). See Latch offset measured, below, for the bench that prints the offset itself.
+**Latch samples without a figure.** The latch bench's +-1 mV delay measures found no crossing in
+a sample whose offset is over 1 mV, so 26 of its 30 samples failed; `make model`'s sigma script
+counted the samples that decided to estimate the latch's offset (about 5.5 mV against the plan's
+3 mV). Fix: the latch bench now prints each sample's trip point (Latch, above), and the sigma
+script reads it.
 
 ## Logic flow
 
