@@ -34,13 +34,14 @@ successive-approximation FSM sets a 9-bit current trim word for each op-amp.
 | mascal_opamp | xschem/mascal_opamp.sch, layout/mascal_opamp.tcl | two-stage Miller op-amp; input pair of 24 pfet_01v8_lvt units a side, folded first stage, CAL opens Cc, EQ shorts PA to PB; drawn |
 | mascal_trimdac | xschem/mascal_trimdac.sch, layout/mascal_trimdac.tcl | 9-bit binary-weighted PMOS current steering into TA/TB, LSB divider, power-up clamp; drawn |
 | mascal_bias | xschem/mascal_bias.sch | cascoded beta multiplier on an n+ diffusion resistor, whose temperature coefficient cancels most of the multiplier's, with a start-up that turns itself off, four outputs |
-| mascal_latch | xschem/mascal_latch.sch | StrongARM latch with kickback dummies, NOR SR latch, output buffer |
+| mascal_latch | xschem/mascal_latch.sch | StrongARM latch (input pair 24/0.75) with kickback dummies, NOR SR latch, output buffer; its bench finds each sample's trip point |
 | mascal_tgate | xschem/mascal_tgate.sch | transmission gate with its own inverter |
 | mascal_rnet | xschem/mascal_rnet.sch | R1-R4 of both networks, 19:1 from one res_high_po unit each, interdigitated with dummies |
 | mascal_core | spice/mascal_core.spice | the analog core: the blocks above, the switches, the latch mux, wire-load estimates between blocks; each op-amp's inverting input is a port apart from its feedback switches, so that the loop-gain bench opens the loop in this netlist |
 | mascal_channel | spice/mascal_channel.spice | the core and the calibration logic, ports VDD VSS INP INN VREF OUT CLK RST_N DONE SAT |
 | mascal_logic | spice/mascal_logic.spice | the FSM under d_cosim between adc/dac bridges and kit sky130_fd_sc_hd buffers |
-| mascal_fsm | rtl/mascal_fsm.sv | the calibration sequencer (SystemVerilog) |
+| mascal_fsm | rtl/mascal_fsm.sv | the calibration sequencer (SystemVerilog); flow/ takes it through the stock OpenROAD flow |
+| model | model/*.sv | the channel's real-number model (Icarus), with the FSM itself |
 
 Two schematics, mascal_rnet and mascal_trimdac, are regular arrays typed out by the scripts
 of the same name in tools/; they say so in their first line. The other four are drawn by hand.
@@ -159,6 +160,46 @@ and ff_hot): DRC in the kit's KLayout deck and Magic's full rules, LVS, the extr
 the op-amp's phase margin in each loop from its block bench, and the planted layout fault (one
 input unit's drain left off its track), which LVS catches.
 
+## Model, logic and flow
+
+**Real-number model** (model/, SystemVerilog in Icarus, one block a file). Each op-amp is its
+loaded DC gain, two poles and a tanh output limit, with its calibration balance point moved by
+the trim word bit by bit and its normal-mode offset (where its output sits in the loop against
+where the latch decided); the gain network is its four resistors with VREF's source resistance
+and the switches' leakage into its taps; the latch is a comparator with offset; the FSM is
+rtl/mascal_fsm.sv itself. Its parameters come from block decks (benches/model/) run by the
+`model` command bench at each corner through the corner's models and the cells' netlists:
+each op-amp in its place with its load (open-loop gain, gain at 1 kHz, phase at unity gain,
+the balance in calibration and its sensitivity to trim current, the input it needs in normal
+mode), A2's output limits from a DC sweep, the network's resistors and the DACs' currents bit
+by bit. The same bench runs the core on transistors (trim words by the cmrr bench's
+operating-point search, the trimmed offset, the gain at 1 kHz) and prints both:
+
+| model bench figure | row | limit |
+|---|---|---|
+| gain_err_db, model against transistors at 1 kHz | model_gain (specification) | ≤ 0.15 dB |
+| model_gain_db, the model's own gain | model_gain_own (project, design review T4) | 25.6-26.4 dB |
+| offset_err_uv, trimmed offset at the nominal sample, model against transistors | model_offset (project, T5) | ≤ 20 uV |
+
+`make model` writes the long records that CI does not run into build/model/: THD over 16
+coherent periods at 1 Vpp, calibration over 1,000 fixed-seed mismatch draws (sigmas from the
+block benches' 30-sample runs), and the trimmed offset's drift from -40 to 125 C with the
+words held, for the nominal sample and for 1 mV on A2 trimmed out (design review R5). The
+datasheet shows them.
+
+**Logic bench** (`logic`, benches/logic.sh): the FSM with the channel model in Icarus over a
+fixed list of offsets for each op-amp (zero, small of both signs, near and at both ends of the
+trim range, beyond them): the words within one LSB of the ideal, DONE within 100 cycles, SAT;
+and a reset test at power-up and in the middle of a search that counts the FSM's output bits
+left x or z. It prints fails and reset_unknown.
+
+**Flow** (flow/: config.mk, mascal_fsm.sdc, run.sh, sta.tcl, figures.py): the kit's stock
+OpenROAD flow on sky130hd for the FSM at 1 MHz, its half-cycle paths between the two clock
+edges constrained as such, then OpenSTA on the routed design at the slow (ss, 100 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) Liberty corners, each alone, with a 5 % derate. The `flow` bench
+prints violations (router DRC, antenna, slew, capacitance, fanout), slack_slow_ns and
+slack_fast_ns.
+
 ## Tools
 
 The project needs these tools on the machine:
@@ -192,8 +233,13 @@ signoff/mascal_core.toml, after building the drawn cells and their extracted net
 
 Other targets: `make netlist rtl`, `make noise`, `make ac`, `make cmrr`, `make stab`,
 `make startup`, `make cal` and `make mc` (the mismatch set), each at `CORNER=tt|ss|ff` with
-`VDD=` and `TEMP=` moved onto the named corners, `make rtl-test` (the FSM in Icarus), and
-`make layout extracted drc lvs pex` for the drawn cells. The crossings of the specification's
+`VDD=` and `TEMP=` moved onto the named corners, `make rtl-test` (the FSM in Icarus),
+`make layout extracted drc lvs pex` for the drawn cells, `make flow` (the logic's flow, about
+2 minutes), `make model` (the model's long records, about 15 minutes with `JOBS=2`) and
+`make datasheet` (doc/datasheet.md and its plots from a finished `signoff run
+signoff/mascal.toml`, build/signoff/mascal, and from `make model`'s records;
+`SCHEMATIC_RUN=` adds a schematic run's columns, `DATASHEET_FLAGS=--no-model` leaves the model
+out and says so). The crossings of the specification's
 ranges are corners of `benches/crossings.toml`, run by hand: `signoff sim
 benches/crossings.toml BENCH --corner ff_low_hot` (or ff_high_cold, ss_passives_low,
 ff_passives_high).
