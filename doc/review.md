@@ -30,13 +30,26 @@ core was drawn.
 | T1 | `opamp_offset --corner tt --samples 30`, extracted and schematic | input offset sigma 312 uV extracted, 349 uV on the schematic (0.89 of it, within 25 %); offset before trim over the 8 cal seeds 73-1290 uV (tt), 24-1289 uV (ff_hot) extracted, against 4-1102 uV at ff_hot on the schematic before the corner work | handled |
 | T2 | device counts (Drawn cells in the README); `tran --corner tt` under /usr/bin/time, extracted and schematic | the op-amp's merged netlist has 144 devices against the schematic's 129 (Magic's unmerged extraction 750). tran at tt: 1,174 CPU seconds (19.6 minutes) on the extracted view, with seven other runs on the 8 cores; 787 s (13.1 minutes) on the schematic with one other run; 1,423 s extracted before couplings under 1 fF were left out. The whole CI on a clean clone of commit 7517baa took 1,338 s (22.3 minutes) of wall time on 8 cores | handled, with 0.4 minute to spare for tran at tt |
 | T3 | `signoff run signoff/mascal.toml --only faults -j 2` with the fault startup_never_releases (pull-up M9 and M10 at L = 1.6 instead of 16), schematic op-amp; `startup` at every corner; `tests/test_settle.py` | caught: `caught by spec:bias_current: 248.4 % (at most 25) at ff_hot; 6 values from 7.692 to 248.4, 4 outside`. With the fault the outputs end 1.8 to 2.4 times their design currents at tt and 2.5 to 3.5 times at ff_hot, and bias_settle fails there too; at ss_cold and ss_hot the start-up still lets go. bias_current now reads 0.07, 7.69, 11.54, 12.91 % | handled |
-| T4, T5 | the model's rows | not built yet (model stage) | open, in the pending list |
+| T4 | `model` at every corner (schematic: `signoff sim signoff/mascal.toml model --schematic`; extracted: `--corner tt --at temp=-40,27,125`, and the whole sign-off run under Time of the runs); `signoff run` with the fault r4_eighteen_units | the model's own gain 26.015-26.017 dB at every corner on both views, against the transistors' within 0.0005-0.0010 dB (model_gain, limit 0.15); the fault (the network's generator ends R4 after 18 units) is aimed at the project row model_gain_own, which reads the model alone | handled: see the CI run under Time of the runs for the fault's verdict |
+| T5 | `model` as for T4 | the model's trimmed offset at the nominal sample against the transistors' operating-point calibration: schematic -18.75/-18.78 (tt), -19.69/-19.72 (ss_cold), -26.34/-26.40 (ss_hot), -33.52/-33.62 uV (ff_hot); extracted at tt -19.86/-19.89 uV, and at -40 and 125 C -20.14/-20.17 and -23.81/-23.88 uV; words 255 and 255 on both sides everywhere. The model carries each op-amp's normal-mode offset from its deck (the input it needs at its operating output, less its calibration balance), the network's four resistors, VREF's 5 ohm and the switches' leakage. `make model`: the 1,000 draws' offsets span the 8 transistor seeds' (datasheet) | handled |
 | T6 | `stab` at every corner, extracted and schematic | pm_a1 91.9, 85.0, 75.2, 71.5° extracted against 93.9, 84.1, 73.3, 73.2° on the schematic (tt, ss_cold, ss_hot, ff_hot); pm_a2 91.0-93.8° against 91.2-94.0°. On the schematic before this stage 64.1, 56.7, 59.9, 64.3° | handled |
 | T7 | `stab` and `ac` at tt | closed-loop gain at 1 kHz 26.017 dB in stab (probes at rest) and 26.016 dB in ac, 0.001 dB apart; both simulate spice/mascal_core.spice | handled |
 | T8 | `balance` at every corner, extracted and schematic | A1's first stage off balance in the channel 9.2, 13.1, −6.5, 4.1 mV extracted against 9.2, 6.9, −12.8, 10.8 mV on the schematic (at most 6.7 mV apart); A2's −47.2, −33.0, −59.9, −63.4 against −47.2, −38.6, −65.8, −57.5 mV | handled |
 
 The whole CI (`.ci/run` on a clean clone) is recorded under Time of the runs; the figures
 it judged equal the ones above to the printed digits.
+
+## Findings of the third stage
+
+Found while building the model, its sigmas and the logic's flow; none is a finding of the
+design review document.
+
+| finding | run | result | status |
+|---|---|---|---|
+| The latch's offset against the plan's 3 mV | `latch --corner tt --samples 30` (and ff_hot, ss_cold), schematic, with the bench's new trip-point search | before: sigma 2.40, 2.16, 3.45 mV at the common modes 1.03, 0.70, 1.45 V (tt), 3.31 mV at 1.45 V at ff_hot; after the input pair went from 8/0.75 to 24/0.75: 1.34, 1.21, 1.94 mV (tt), 1.31, 1.17, 1.82 mV (ff_hot), decisions within 6.2 ns at ss_cold; `cal --corner tt` over 8 seeds: 74.5 cycles, worst offset 39.83 before and 39.81 uV after (two seeds one trim step apart) | handled; project rows latch_offset and latch_offset_high_cm |
+| The trim DAC's mid-scale DNL under mismatch | `trimdac --corner tt --samples 30`, extracted (make model's sigma runs) | 0.005 to 1.90 LSB over the 30 seeds, sigma of the magnitude 0.465 LSB, against the plan's 0.5 LSB (random); the offset row holds over the 8 seeds | open, in the pending list |
+| The model's distortion | `make model` (thd) against `tran --corner tt` | the model gives -61.5 dBc at 1 Vpp where the transistors give -88.7 (extracted) and -89.0 dBc (schematic): the model's tanh limit sits after its poles and compresses from mid-range, while in the circuit the Miller loop keeps the output stage linear at 1 kHz; the model's THD is a bound, not a prediction | stated in the datasheet |
+| Drift of a trimmed offset (design review R5) | `make model` (drift, 1 mV on A2 trimmed at 27 C, words held) | -84.5 uV at -40 C and +133.8 uV at 125 C for 1 mV trimmed (the plan estimated 0.33 mV for 1 mV to 125 C: the DAC's current follows the bias's temperature coefficient, which partly tracks the first stage's gm); the nominal sample moves -0.3 and -4.0 uV | reported in the datasheet |
 
 ## Figures before and after the corner work
 
