@@ -384,7 +384,8 @@ foreach half {0 1} {
     }
     set y [row rrep$half $y 0 $specs]
 }
-set y [row pcasc $y 0 {{MKA lvt 8 1 12 0 PA vcp ya} {MKB lvt 8 1 12 0 PB vcp yb}} 1]
+# PMOS cascodes: 48 fingers of 8 um at L = 2 (A0 loaded as A1 at ff_hot), in two rows of one device
+set y [row pcasc $y 0 {{MKA lvt 8 2 24x2 0 PA vcp ya} {MKB lvt 8 2 24x2 0 PB vcp yb}} 1]
 set y [row mirror $y 0 {{MMA lvt 8 3 3 1 ya PB VDD} {MMB lvt 8 3 3 1 yb PB VDD}} 1]
 
 # Miller switch, nulling resistor, equaliser and the inverters of CAL and EQ
