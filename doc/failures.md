@@ -253,7 +253,24 @@ there (+75 mV at tt, +156 mV at ff_hot), against the plan's 50 mV. The transient
 MP5 at L = 3 would need about seven times the area for the 50 mV, and its gate capacitance
 would cost A1's margin; a shorter one breaks its ratio with the mirror. An output stage that
 does not carry the whole sink current at the peak (class AB) is the fix; it is not built, and
-the miss stands in the pending list.
+the miss stands in the pending list. Three attempts were then made on the schematic (a scratch
+deck with A2 in its gain-20 loop at DC, 1.4 V out, sourcing 28 uA, which read +58, -74, -233,
++162 mV where tran prints +75, -39, -222, +156 on the same op-amp):
+
+1. MP5 and its mirror at 8 times the beta (mirror 64/1 in 8 fingers, MP5 320/1 in 40, 8 um
+   fingers): tran at ss_hot printed +53.2 mV, THD -83.3 dBc, gain 26.015 dB. But at ff_hot
+   the mirror's V_SG fell to 0.29 V and the PMOS cascodes went into triode: A0 loaded as A1
+   49.6 dB, A1's first stage 12-22 mV off balance. Not taken.
+2. A sweep between the two, on top of the 384/2 cascodes (headroom at ss_hot and ss_cold, A0
+   at ff_hot): mirror/MP5 24/3 and 120/3: -233, -74 mV, 72.0 dB; 24/2, 120/2: -154, -33,
+   66.3; 32/2, 160/2: -102, -1, 62.7; 24/1, 120/1: -37, +43, 53.8; 64/1, 320/1: +53, +105,
+   49.8. The first-stage balance in normal mode ties MP5's V_SG to the mirror's, so no
+   class-A point meets the headroom and the gain together.
+3. Class AB, by hand: even with MN5 at no current at the peak, today's MP5 needs V_SD,sat =
+   0.451 V x sqrt(28/154) = 0.19 V (-20 mV). A wider MP5 with its quiescent current set by a
+   translinear floating source puts PA away from PB, while the calibration shorts PA to PB and
+   the latch compares them: the calibration's reference would have to be redesigned with the
+   stage. Not built.
 
 **Extracted transient over its time.** tran at tt on the first extracted netlists took 1,423
 CPU seconds against the plan's 1,200. Magic's hierarchical extraction gives a pair of nodes
@@ -326,8 +343,13 @@ schematic and 68.0 dB extracted (75.3, 73.8, 72.1 dB extracted at tt, ss_cold, s
 under the plan's budget; at 125 C the cascodes'
 output resistance sets it, and A1's loop gain at 1 kHz (61 dB at ff_hot) is what the channel
 uses. The configuration's row on the op-amp alone is now its phase margin in each loop from
-its loop bench, the specification's figure for a drawn op-amp; the gain budget's miss stands
-in the pending list.
+its loop bench, the specification's figure for a drawn op-amp. At ff_hot the mirror and the
+PMOS cascode share the mirror's 0.57 V of V_SG, the mirror at the edge of saturation, and the
+cascode's r_o (9.2 uS at 0.25 V) set PA's upper side to about 2.5 Mohm. Fix: PMOS cascodes
+384/2 (48 fingers of 8 um, was 96/1; V_SD,sat 0.10 V at ff_hot): A0 loaded as A1 79.1, 76.5,
+75.5, 72.5 dB extracted at tt, ss_cold, ss_hot, ff_hot (sweep at ff_hot on the schematic: 96/1
+67.4, 128/2 68.9, 192/2 70.4, 256/2 71.2, 288/3 71.2, 384/2 72.0 dB; retuning the cascode-gate
+diode instead made it worse).
 
 ## Real-number model and its bench
 
