@@ -106,16 +106,16 @@ nothing.
 
 ![Op-amp layout](doc/mascal_opamp_layout.png)
 
-*The op-amp, 345 x 548 um (189,212 um²), rendered by `$PYTHON_EXE tools/render_layout.py
+*The op-amp, 345 x 557 um (192,256 um²), rendered by `$PYTHON_EXE tools/render_layout.py
 build/layout/mascal_opamp.gds doc/mascal_opamp_layout.png` from `make layout` at commit
-18a9803: wells, diffusion, poly, local interconnect and metals 1-3.* The left column holds,
+cf9d127: wells, diffusion, poly, local interconnect and metals 1-3.* The left column holds,
 from the top, the bias branch (PMOS ratios in 2.5 um fingers, the NMOS lines, the cascode-gate
 resistor as a serpentine), the tail (one device of three rows of 64 fingers), the 4 x 12
 common-centroid input array in the schematic's order (rows 1 and 4 A B B A ..., rows 2 and 3
 B A A B ...) with a dummy unit at each row end and an n-tap guard ring on the common source,
 then as two mirrored halves on the array's axis the NMOS cascodes, the sinks (four devices of
 16 fingers a side), their resistors, the sink replica's 32 resistor units in two rows, the
-PMOS cascodes and the mirror, and at the bottom the CAL switch, RZ, the EQ switch and the
+PMOS cascodes (two rows of 24 fingers a device) and the mirror, and at the bottom the CAL switch, RZ, the EQ switch and the
 inverters. To the right, the second stage (MP5, and MN5 as two devices) sits under Cc's 16 MIM
 units, whose bottom plates form one metal 3 sheet on OUT and whose top plates are joined on
 metal 4. TA and TB leave on the left, toward the trim DAC.
