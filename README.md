@@ -152,7 +152,7 @@ a fifth.
 
 | cell | schematic devices | Magic, unmerged | merged netlist | wiring capacitance |
 |---|---|---|---|---|
-| mascal_opamp | 129 (77 MOS, 16 MIM, 36 resistors) | 750 (698 MOS fingers) | 144 (92 MOS with the 8 dummies, 16 MIM, 36 resistors) | 7,316 fF in 149 pairs |
+| mascal_opamp | 129 (77 MOS, 16 MIM, 36 resistors) | 750 (698 MOS fingers) before the PMOS cascodes went from 12 to 48 fingers each; 72 fingers more since, by count | 144 (92 MOS with the 8 dummies, 16 MIM, 36 resistors) | 7,316 fF in 149 pairs |
 | mascal_trimdac | 91 lines, 119 with mult | 121 | 98 (two dummies) | 2,457 fF in 132 pairs |
 
 The drawn core has its own configuration, `signoff/mascal_core.toml` (kind analog, tt, ss_cold
