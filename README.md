@@ -61,46 +61,57 @@ DONE when either word ended at 0 or 511.
 The op-amp and the trim DAC are drawn, and every bench simulates their extracted netlists
 (merged Magic extraction, see Drawn cells). The bias, latch, switches and gain network are not
 drawn and are simulated from their schematics, with junction areas and the wire-load estimates
-between blocks in mascal_core. So every figure below is on the extracted op-amp and DAC with the
-other blocks on the schematic, except where a row says schematic. Each comes from `signoff sim
-signoff/mascal.toml BENCH --corner CORNER` (with `--samples 8` for the offset, cycle and CMRR
-rows) on the tree of commit 18a9803, 25 December 2026; the mismatch rows take the worst of the
-8 fixed seeds. `.ci/run` on a clean clone of commit 7517baa judged the same figures to the
-printed digits (22.3 minutes on 8 cores): SIGNOFF OPEN for the channel, on the stage 3 rows
-alone, and SIGNOFF PASS for the drawn core. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high),
-ss_hot (1.62 V, 125 C, passives high) and ff_hot (1.98 V, 125 C, passives low).
+between blocks in mascal_core. Every figure below is on the extracted op-amp and DAC with the
+other blocks on the schematic. Each comes from the `signoff run signoff/mascal.toml` that
+`.ci/run` made on a clean clone of commit 464edbe (25 December 2026, empty HOME, 8 cores:
+1,614 s of wall time, exit 0, SIGNOFF PASS for the channel and for the drawn core, all three
+planted faults of the channel and the core's layout fault caught); the mismatch rows take the
+worst of the 8 fixed seeds (the latch rows: sigma of 30). The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot
+(1.98 V, 125 C, passives low). Schematic figures beside them are in the review table and the
+datasheet (doc/datasheet.md), each with its run.
 
 | row (specification) | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| function: gain of the calibrated channel, 1 kHz transient | 25.6-26.4 dB | 26.016 | 26.015 | 26.007 | 26.013 | tran |
-| gain, 10 Hz to 10 kHz | 25.6-26.4 dB | 25.989-26.017 | 25.982-26.016 | 25.976-26.015 | 25.990-26.013 | ac |
-| noise at 10 kHz, worst of trim words 256, 0 and 511 | ≤ 20 nV/rtHz | 13.64 | 12.74 | 16.01 | 15.26 | noise |
-| offset after calibration, worst of 8 seeds | ≤ 250 uV | 39.8 | 61.6 | 69.3 | 69.5 | cal |
+| function: gain of the calibrated channel, 1 kHz transient | 25.6-26.4 dB | 26.018 | 26.017 | 26.009 | 26.016 | tran |
+| gain, 10 Hz to 10 kHz | 25.6-26.4 dB | 25.990-26.018 | 25.983-26.018 | 25.978-26.016 | 25.993-26.016 | ac |
+| noise at 10 kHz, worst of trim words 256, 0 and 511 | ≤ 20 nV/rtHz | 13.66 | 12.76 | 16.04 | 15.28 | noise |
+| offset after calibration, worst of 8 seeds | ≤ 250 uV | 49.8 | 51.5 | 37.8 | 53.2 | cal |
 | calibration cycles, worst of 8 seeds | ≤ 100 | 74.5 | 74.5 | 74.5 | 74.5 | cal |
-| phase margin of A1 in its loop | ≥ 55° | 91.9 | 85.0 | 75.2 | 71.5 | stab |
-| phase margin of A2 in its loop | ≥ 55° | 93.1 | 93.6 | 93.8 | 91.0 | stab |
-| bias settling, worse of the 1 us and 100 us ramps | ≤ 20 us | 10.18 | 10.64 | 9.51 | 8.90 | startup |
-| CMRR at 1 kHz with each seed's trim words, worst of 8 seeds | ≥ 60 dB | 66.1 | | | | cmrr |
+| phase margin of A1 in its loop | ≥ 55° | 90.6 | 83.0 | 71.6 | 70.6 | stab |
+| phase margin of A2 in its loop | ≥ 55° | 93.0 | 93.6 | 93.8 | 91.0 | stab |
+| bias settling, worse of the 1 us and 100 us ramps | ≤ 20 us | 10.17 | 10.61 | 9.56 | 8.92 | startup |
+| CMRR at 1 kHz with each seed's trim words, worst of 8 seeds | ≥ 60 dB | 66.3 | | | | cmrr |
 | supply current after calibration | ≤ 0.7 mA | 0.580 | | | | tran |
-| noise at 10 Hz (stretch) | ≤ 150 nV/rtHz | 221.0 | 228.3 | 225.7 | 221.8 | noise |
+| model against transistors, gain at 1 kHz | ≤ 0.15 dB | 0.0004 | 0.0005 | 0.0006 | 0.0007 | model |
+| logic bench failures | 0 | 0 | | | | logic |
+| logic outputs unknown after reset | 0 bits | 0 | | | | logic |
+| logic flow: routing, DRC, antenna, slew, capacitance, fanout violations | 0 | 0 | | | | flow |
+| logic slack at the slow corner, 5 % derate | ≥ 0 ns | 0.907 | | | | flow |
+| logic slack at the fast corner, 5 % derate | ≥ 0 ns | 0.244 | | | | flow |
+| noise at 10 Hz (stretch) | ≤ 150 nV/rtHz | 221.4 | 228.6 | 226.5 | 222.1 | noise |
 | THD at 1 Vpp out (stretch) | ≤ -70 dBc | -88.7 | | | | tran |
-| CMRR with the trim words at opposite ends (project row) | ≥ 60 dB | 63.7 | | | | cmrr |
+| CMRR with the trim words at opposite ends (project row) | ≥ 60 dB | 63.9 | | | | cmrr |
 | bias outputs against their design currents, worst (project row) | ≤ 25 % | 0.07 | 7.69 | 11.54 | 12.91 | startup |
+| the model's own gain at 1 kHz (project row, T4) | 25.6-26.4 dB | 26.018 | 26.018 | 26.016 | 26.017 | model |
+| trimmed offset at the nominal sample, model against transistors (project row, T5) | ≤ 20 uV | 0.024 | 0.025 | 0.055 | 0.083 | model |
+| latch offset sigma, 30 seeds, at the common mode 1.03 V / 1.45 V (project rows) | ≤ 3 mV | 1.34 / 1.94 | | | | latch (schematic) |
 
-Printed beside the rows, and held by none: supply current 0.529, 0.648 and 0.664 mA at
-ss_cold, ss_hot and ff_hot; THD at 1 Vpp -72.9, -56.8 and -88.4 dBc there; A2's output PMOS
-V_SD − V_SD,sat at the 1.4 V peak +75 mV at tt, -39 mV at ss_cold, -222 mV at ss_hot and
-+156 mV at ff_hot (the plan asks for 50 mV, and the pending list carries the miss). The
-op-amp alone, in the drawn core's configuration (`signoff sim signoff/mascal_core.toml
-opamp_loop`), keeps 92.3, 77.6 and 64.6° in A1's loop and 93.1, 93.9 and 90.8° in A2's at tt,
-ss_cold and ff_hot, extracted. The crossings (fast process at 1.62 V and 125 C, fast at 1.98 V
-and -40 C, slow with low passives, fast with high passives) are in the review table; every row
-run there is met.
+Printed beside the rows, and held by none: the model's and the transistors' trimmed offsets at
+the nominal sample -14.00/-14.03, -15.62/-15.65, -20.25/-20.31 and -23.17/-23.26 uV, both with
+words 255 and 255 at every corner; supply current 0.529, 0.648 and 0.664 mA at ss_cold, ss_hot
+and ff_hot; THD at 1 Vpp -72.9, -57.1 and -89.0 dBc there; A2's output PMOS V_SD − V_SD,sat at
+the 1.4 V peak +75 mV at tt, -39 mV at ss_cold, -223 mV at ss_hot and +155 mV at ff_hot (the
+plan asks for 50 mV; after three attempts the miss stays in the pending list). The op-amp's
+loaded open-loop gain as A1 (opamp_ac) is 79.1, 76.5, 75.5 and 72.5 dB extracted at tt,
+ss_cold, ss_hot and ff_hot, over the plan's 70. The crossings (fast process at 1.62 V and
+125 C, fast at 1.98 V and -40 C, slow with low passives, fast with high passives) are in the
+review table for the op-amp before its cascodes were widened.
 
-The model, the logic's bench and flow rows, and the datasheet are not built yet; they, and
-any figure not met, are listed in `signoff/pending`, which CI prints. At 10 Hz the noise rises
-at the ends of the trim range (120 nV/rtHz at mid-code at tt), a stretch row that gates
-nothing.
+`signoff/pending`, which CI prints, holds what is not met and is no row of the
+specification: A2's output headroom at 1.62 V, the trim DAC's DNL under mismatch against the
+plan's budget, and the datasheet until it is generated. At 10 Hz the noise rises at the ends
+of the trim range (121 nV/rtHz at mid-code at tt), a stretch row that gates nothing.
 
 ## Drawn cells
 
@@ -146,13 +157,13 @@ back under its instance's name, so that a bench probes a device as on the schema
 (`@m.xa2.xmp5.msky130_fd_pr__pfet_01v8_lvt[vds]`); it writes Magic's `M = n` as
 `mult = n m = n`, so that the kit's mismatch model sees the merged group's whole area; it
 sums the capacitance of each pair of nodes (Magic's hierarchical extraction can give a cell's
-parent a negative share) and leaves out pairs under 1 fF. The floor drops 18.6 fF of the
-op-amp's 7,335 fF and 77.0 fF of the DAC's 2,534 fF, and cut the channel's cal run by about
+parent a negative share) and leaves out pairs under 1 fF. The floor drops 18.7 fF of the
+op-amp's 7,758 fF and 77.0 fF of the DAC's 2,534 fF, and cut the channel's cal run by about
 a fifth.
 
 | cell | schematic devices | Magic, unmerged | merged netlist | wiring capacitance |
 |---|---|---|---|---|
-| mascal_opamp | 129 (77 MOS, 16 MIM, 36 resistors) | 750 (698 MOS fingers) before the PMOS cascodes went from 12 to 48 fingers each; 72 fingers more since, by count | 144 (92 MOS with the 8 dummies, 16 MIM, 36 resistors) | 7,316 fF in 149 pairs |
+| mascal_opamp | 129 (77 MOS, 16 MIM, 36 resistors) | 750 (698 MOS fingers) before the PMOS cascodes went from 12 to 48 fingers each; 72 fingers more since, by count | 144 (92 MOS with the 8 dummies, 16 MIM, 36 resistors) | 7,739 fF in 149 pairs |
 | mascal_trimdac | 91 lines, 119 with mult | 121 | 98 (two dummies) | 2,457 fF in 132 pairs |
 
 The drawn core has its own configuration, `signoff/mascal_core.toml` (kind analog, tt, ss_cold
