@@ -114,6 +114,16 @@ channel's sign-off OPEN (spec 13 of 19 items passed in 1,016 s, the six others t
 rows in the pending list; the start-up fault caught in 233 s), and the drawn core's SIGNOFF
 PASS (its layout fault caught in 88 s).
 
+With the third stage built (the model bench at every corner, the logic bench, the flow, the
+latch's 30-seed rows and two more planted faults), `.ci/run` on a clean clone with an empty
+HOME took 1,623 s (27.1 minutes) at commit 1bc1afc, with another designer's runs on two of the
+8 cores for its first 13 minutes, and 1,614 s (26.9 minutes) at commit 464edbe (the op-amp's
+PMOS cascodes widened), with three background schematic runs at the lowest priority beside it.
+Both ended with exit 0 and SIGNOFF PASS for the channel and for the drawn core. At 464edbe the
+channel's rows took 1,111 s (23 of 23 items) and its three faults 367 s (start-up slip, R4
+typed as 18 units, a trim bit never cleared: each caught by the row it is aimed at); the flow
+bench takes about 100 s on 2 cores and the model bench about 3 CPU minutes a corner.
+
 ## Notes on the findings
 
 **R7, decision noise.** ngspice has no noise in transient, so the latch's decision noise is an
