@@ -76,6 +76,8 @@ def test_places_of_values():
     assert datasheet.parse_where("tt") == ("tt", 0)
     assert datasheet.parse_where("ss_hot sample 7") == ("ss_hot", 7)
     assert datasheet.parse_where("tt vdd=1.62") == ("tt vdd=1.62", 0)
+    # a statistic over the samples is the corner's one value
+    assert datasheet.parse_where("tt, sigma of 30 samples") == ("tt", 0)
 
 
 def test_schematic_columns_beside_extracted(tmp_path):

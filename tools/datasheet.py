@@ -118,7 +118,9 @@ def corner_text(corner):
 # Sign-off's tables
 
 def parse_where(where):
-    """Corner and sample of a values.csv place: 'tt', 'tt sample 3', 'tt vdd=1.62'."""
+    """Corner and sample of a values.csv place: 'tt', 'tt sample 3', 'tt vdd=1.62', or a
+    statistic over the samples, 'tt, sigma of 30 samples' (corner tt, sample 0)."""
+    where = where.split(",")[0]
     words = where.split()
     if not words:
         raise DataError("an empty place")
@@ -180,17 +182,19 @@ def printed_figures(folder):
     return figures
 
 
-def git(*args):
+def git(*args, where=ROOT):
     try:
-        done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True)
+        done = subprocess.run(["git", *args], cwd=where, capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
         return ""
     return done.stdout.strip()
 
 
-def tree_text():
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = git("status", "--porcelain", "--untracked-files=no")
+def tree_text(where=ROOT):
+    """The commit checked out in the repository that holds a run folder (a clean clone's
+    own, for CI's run), and whether its tracked files had changed."""
+    commit = git("rev-parse", "--short", "HEAD", where=where) or "unknown"
+    dirty = git("status", "--porcelain", "--untracked-files=no", where=where)
     return f"{commit}" + " with uncommitted changes" * bool(dirty)
 
 
@@ -211,7 +215,7 @@ def read_run(folder, config_name, schematic=False):
         places = {re.sub(r"_sample_\d+$", "", path.name) for bench in benches for path in (folder / "spec" / bench).iterdir() if path.is_dir()}
         corners = [name for name in CORNERS if name in places] + sorted(places - set(CORNERS))
         command = f"signoff sim signoff/{config_name}.toml {' '.join(benches)} --corner {','.join(corners)}" + " --schematic" * schematic
-    return Run(folder, values, status, command, date, tree_text(), benches)
+    return Run(folder, values, status, command, date, tree_text(folder), benches)
 
 
 class RunSet:
@@ -236,11 +240,13 @@ class RunSet:
         return next((run.tag for run in self.runs if bench in run.benches), "")
 
     def bench_view(self, bench):
+        """The view of one bench: from the cells its first point simulated."""
         if bench in COMMAND_VIEWS:
             return COMMAND_VIEWS[bench]
         for run in self.runs:
             if bench in run.benches:
-                return run_view(run)
+                points = sorted(path for path in (run.folder / "spec" / bench).iterdir() if path.is_dir())
+                return view_of(points[0], bench) if points else run_view(run)
         return ""
 
     def has(self, bench):
@@ -534,7 +540,8 @@ class Datasheet:
     def runs(self):
         self.write("## Runs", "",
                    "Every figure and plot below names its view and the run that made it. The tree is the "
-                   "commit checked out when this datasheet was written, and the date is when the run ended.", "",
+                   "commit checked out in the repository that holds the run's folder (for CI's run, its clean "
+                   "clone), and the date is when the run ended.", "",
                    "| run | command | view | ended | tree |", "|---|---|---|---|---|")
         for runs in (self.run, self.schematic):
             for run in runs.runs if runs else []:
