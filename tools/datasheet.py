@@ -689,8 +689,8 @@ class Datasheet:
                    "are then opened, and each trim word is found MSB first, two clock cycles a bit, A2 first and then A1. "
                    "DONE rises when the channel is back in normal mode. Offset is input-referred and read at the DONE edge.", "",
                    "| figure | " + " | ".join(CORNERS) + " | view |", "|---" * (len(CORNERS) + 2) + "|",
-                   "| clock cycles from reset release to DONE, worst seed | " + " | ".join(f"{max(spans[c]):.4g}" if spans[c] else "" for c in CORNERS) + f" | {self.view} |",
-                   "| offset after calibration, least to worst seed, uV | " + " | ".join(f"{min(offsets[c]):.4g} to {max(offsets[c]):.4g}" if offsets[c] else "" for c in CORNERS) + f" | {self.view} |")
+                   "| clock cycles from reset release to DONE, worst seed | " + " | ".join(f"{max(spans[c]):.4g}" if spans[c] else "" for c in CORNERS) + f" | {self.run.bench_view('cal')} |",
+                   "| offset after calibration, least to worst seed, uV | " + " | ".join(f"{min(offsets[c]):.4g} to {max(offsets[c]):.4g}" if offsets[c] else "" for c in CORNERS) + f" | {self.run.bench_view('cal')} |")
         self.trim_rows()
         if self.model:
             draws = self.model.draws
@@ -746,7 +746,7 @@ class Datasheet:
         axis.set_xlabel("offset after calibration, magnitude, uV")
         axis.set_ylabel("draws")
         axis.legend(fontsize=7)
-        source = f"{self.model_source()}; seeds: {self.view}, run {self.run.tag('cal')}; tree {self.run.commit}"
+        source = f"{self.model_source()}; seeds: {self.run.bench_view('cal')}, run {self.run.tag('cal')}; tree {self.run.commit}"
         name = self.plots.save(figure, "mascal_offset_histogram.png", source)
         self.write(f"![Trimmed offset]({name})", "",
                    f"*Trimmed offset of the model's draws (histogram) with the transistor seeds' offsets marked at each "
@@ -831,7 +831,9 @@ class Datasheet:
         source = " | ".join(sources)
         name = self.plots.save(figure, "mascal_thd.png", source)
         parts = (["The transistor points are the harmonics of one period of the tran bench's record, taken after calibration."] * bool(transistor)
-                 + ["The line is the model's long record."] * bool(self.model)
+                 + ["The line is the model's long record. Its output limit is a tanh after its two poles, which "
+                    "compresses from the middle of the range, while in the circuit the Miller loop keeps the output "
+                    "stage linear at 1 kHz: the model's THD is a bound on the distortion, not a prediction of it."] * bool(self.model)
                  + ["The model's record was not given."] * (not self.model)
                  + ["No tran run was given."] * (not transistor))
         self.write("## Distortion", "",
