@@ -30,8 +30,8 @@ core was drawn.
 | T1 | `opamp_offset --corner tt --samples 30`, extracted and schematic | input offset sigma 312 uV extracted, 349 uV on the schematic (0.89 of it, within 25 %); offset before trim over the 8 cal seeds 73-1290 uV (tt), 24-1289 uV (ff_hot) extracted, against 4-1102 uV at ff_hot on the schematic before the corner work | handled |
 | T2 | device counts (Drawn cells in the README); `tran --corner tt` under /usr/bin/time, extracted and schematic | the op-amp's merged netlist has 144 devices against the schematic's 129 (Magic's unmerged extraction 750). tran at tt: 1,174 CPU seconds (19.6 minutes) on the extracted view, with seven other runs on the 8 cores; 787 s (13.1 minutes) on the schematic with one other run; 1,423 s extracted before couplings under 1 fF were left out. The whole CI on a clean clone of commit 7517baa took 1,338 s (22.3 minutes) of wall time on 8 cores; after the PMOS cascodes were widened (commit cf9d127), tran at tt took 822 CPU seconds on the extracted view alone, against 819 s alone before the change with the same number of time points: the 1,174 s above were taken beside seven other runs | handled, with 0.4 minute to spare for tran at tt |
 | T3 | `signoff run signoff/mascal.toml --only faults -j 2` with the fault startup_never_releases (pull-up M9 and M10 at L = 1.6 instead of 16), schematic op-amp; `startup` at every corner; `tests/test_settle.py` | caught: `caught by spec:bias_current: 248.4 % (at most 25) at ff_hot; 6 values from 7.692 to 248.4, 4 outside`. With the fault the outputs end 1.8 to 2.4 times their design currents at tt and 2.5 to 3.5 times at ff_hot, and bias_settle fails there too; at ss_cold and ss_hot the start-up still lets go. bias_current now reads 0.07, 7.69, 11.54, 12.91 % | handled |
-| T4 | `model` at every corner (schematic: `signoff sim signoff/mascal.toml model --schematic`; extracted: `--corner tt --at temp=-40,27,125`, and the whole sign-off run under Time of the runs); `signoff run` with the fault r4_eighteen_units | the model's own gain 26.015-26.017 dB at every corner on both views, against the transistors' within 0.0005-0.0010 dB (model_gain, limit 0.15); the fault (the network's generator ends R4 after 18 units) is aimed at the project row model_gain_own, which reads the model alone | handled: see the CI run under Time of the runs for the fault's verdict |
-| T5 | `model` as for T4 | the model's trimmed offset at the nominal sample against the transistors' operating-point calibration: schematic -18.75/-18.78 (tt), -19.69/-19.72 (ss_cold), -26.34/-26.40 (ss_hot), -33.52/-33.62 uV (ff_hot); extracted at tt -19.86/-19.89 uV, and at -40 and 125 C -20.14/-20.17 and -23.81/-23.88 uV; words 255 and 255 on both sides everywhere. The model carries each op-amp's normal-mode offset from its deck (the input it needs at its operating output, less its calibration balance), the network's four resistors, VREF's 5 ohm and the switches' leakage. `make model`: the 1,000 draws' offsets span the 8 transistor seeds' (datasheet) | handled |
+| T4 | `model` at every corner (schematic: `signoff sim signoff/mascal.toml model --schematic`; extracted: `--corner tt --at temp=-40,27,125`, and the whole sign-off run under Time of the runs); `signoff run` with the fault r4_eighteen_units | the model's own gain 26.015-26.017 dB at every corner on both views, against the transistors' within 0.0005-0.0010 dB (model_gain, limit 0.15); the fault (the network's generator ends R4 after 18 units) is aimed at the project row model_gain_own, which reads the model alone ; in the clean-clone CI run at commit 464edbe the fault was caught by model_gain_own (25.559 dB at ss_hot, 25.559-25.561 dB at the four corners), and the clean run met model_gain at 0.0004-0.0007 dB and model_gain_own at 26.016-26.018 dB | handled |
+| T5 | `model` as for T4 | the model's trimmed offset at the nominal sample against the transistors' operating-point calibration: schematic -18.75/-18.78 (tt), -19.69/-19.72 (ss_cold), -26.34/-26.40 (ss_hot), -33.52/-33.62 uV (ff_hot); extracted at tt -19.86/-19.89 uV, and at -40 and 125 C -20.14/-20.17 and -23.81/-23.88 uV (before the PMOS cascodes were widened); after it, in the clean-clone CI run at commit 464edbe, extracted -14.00/-14.03, -15.62/-15.65, -20.25/-20.31, -23.17/-23.26 uV; words 255 and 255 on both sides everywhere. The model carries each op-amp's normal-mode offset from its deck (the input it needs at its operating output, less its calibration balance), the network's four resistors, VREF's 5 ohm and the switches' leakage. `make model` after the change: the 1,000 draws' trimmed offsets have sigma 25.9 uV and reach 95.0 uV, around the 8 transistor seeds' 1.0-53.2 uV over the four corners (extracted; histogram in the datasheet) | handled |
 | T6 | `stab` at every corner, extracted and schematic | pm_a1 91.9, 85.0, 75.2, 71.5° extracted against 93.9, 84.1, 73.3, 73.2° on the schematic (tt, ss_cold, ss_hot, ff_hot); pm_a2 91.0-93.8° against 91.2-94.0°. On the schematic before this stage 64.1, 56.7, 59.9, 64.3°. After the PMOS cascodes were widened (commit cf9d127): pm_a1 90.6, 83.0, 71.6, 70.6° extracted against 94.3, 83.7, 70.9, 73.6° on the schematic; pm_a2 93.0, 93.6, 93.8, 91.0° against 93.3, 93.8, 94.0, 91.2°; the op-amp's loop bench in the drawn core's configuration 90.9, 75.1, 63.8° (A1's loop, tt, ss_cold, ff_hot) | handled |
 | T7 | `stab` and `ac` at tt | closed-loop gain at 1 kHz 26.017 dB in stab (probes at rest) and 26.016 dB in ac, 0.001 dB apart; both simulate spice/mascal_core.spice | handled |
 | T8 | `balance` at every corner, extracted and schematic | A1's first stage off balance in the channel 9.2, 13.1, −6.5, 4.1 mV extracted against 9.2, 6.9, −12.8, 10.8 mV on the schematic (at most 6.7 mV apart); A2's −47.2, −33.0, −59.9, −63.4 against −47.2, −38.6, −65.8, −57.5 mV. After the PMOS cascodes were widened (commit cf9d127): A1's 7.0, 11.3, −9.5, 1.1 mV extracted against 7.0, 5.2, −15.7, 7.7 mV on the schematic (at most 6.6 mV apart) | handled |
