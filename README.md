@@ -69,7 +69,10 @@ planted faults of the channel and the core's layout fault caught); the mismatch 
 worst of the 8 fixed seeds (the latch rows: sigma of 30). The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot
 (1.98 V, 125 C, passives low). Schematic figures beside them are in the review table and the
-datasheet (doc/datasheet.md), each with its run.
+datasheet (doc/datasheet.md, written by `make datasheet` from that CI run, `make model` and
+`signoff sim signoff/mascal.toml BENCH --schematic` runs of every channel bench at every
+corner). Those schematic runs were made from the working tree with the circuits of commit
+464edbe, into folders outside the repository, so the datasheet names their tree as unknown.
 
 | row (specification) | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -109,8 +112,8 @@ ss_cold, ss_hot and ff_hot, over the plan's 70. The crossings (fast process at 1
 review table for the op-amp before its cascodes were widened.
 
 `signoff/pending`, which CI prints, holds what is not met and is no row of the
-specification: A2's output headroom at 1.62 V, the trim DAC's DNL under mismatch against the
-plan's budget, and the datasheet until it is generated. At 10 Hz the noise rises at the ends
+specification: A2's output headroom at 1.62 V and the trim DAC's DNL under mismatch against
+the plan's budget. At 10 Hz the noise rises at the ends
 of the trim range (121 nV/rtHz at mid-code at tt), a stretch row that gates nothing.
 
 ## Drawn cells
