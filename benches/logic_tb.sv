@@ -148,6 +148,22 @@ module mascal_logic_tb;
   int count;
   real lsb1, lsb2, vmid1, vmid2;
 
+  // Reset test: assert reset, watch every FSM output from then until the calibration that
+  // follows has ended and been checked, and add the bits ever x or z to count
+  task automatic reset_and_calibrate(string name);
+    rst_n = 1'b0;
+    #1 watching = 1'b1;
+    look();
+    #(3 * PERIOD_NS);
+    release_and_wait();
+    check_case($sformatf("after %s reset", name), ideal_code(1), ideal_code(2));
+    watching = 1'b0;
+    if ($countones(unknown_seen) > 0)
+      $display("FAIL %s reset: unknown output bits %b", name, unknown_seen);
+    count += $countones(unknown_seen);
+    unknown_seen = '0;
+  endtask
+
   initial begin
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "logic: needs +params=FILE");
     read_table(params_file, 1'b0);
@@ -161,16 +177,8 @@ module mascal_logic_tb;
     vmid2 = -1.7 * lsb2;
 
     // Reset test, power-up: the FSM starts unknown, reset is asserted at 5 ns
-    #5 rst_n = 1'b0;
-    #1 watching = 1'b1;
-    look();
-    #(3 * PERIOD_NS);
-    release_and_wait();
-    check_case("power-up", ideal_code(1), ideal_code(2));
-    watching = 1'b0;
-    count = $countones(unknown_seen);
-    if (count > 0) $display("FAIL power-up reset: unknown output bits %b", unknown_seen);
-    unknown_seen = '0;
+    count = 0;
+    #5 reset_and_calibrate("power-up");
 
     // Calibration cases, A1's offset swept with A2's small, then the other way
     for (int i = 0; i < NCASES; i++)
@@ -189,16 +197,7 @@ module mascal_logic_tb;
       $display("FAIL mid-search reset: not in calibration at the reset");
       fails++;
     end
-    rst_n = 1'b0;
-    #1 watching = 1'b1;
-    look();
-    #(3 * PERIOD_NS);
-    release_and_wait();
-    check_case("after mid-search reset", ideal_code(1), ideal_code(2));
-    watching = 1'b0;
-    if ($countones(unknown_seen) > 0)
-      $display("FAIL mid-search reset: unknown output bits %b", unknown_seen);
-    count += $countones(unknown_seen);
+    reset_and_calibrate("mid-search");
 
     $display("fails = %0d", fails);
     $display("reset_unknown = %0d", count);

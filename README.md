@@ -164,7 +164,7 @@ parent a negative share) and leaves out pairs under 1 fF. The floor drops 18.7 f
 op-amp's 7,758 fF and 77.0 fF of the DAC's 2,534 fF, and cut the channel's cal run by about
 a fifth.
 
-| cell | schematic devices | Magic, unmerged | merged netlist | wiring capacitance |
+| cell (`make extracted`, circuits of commit 464edbe) | schematic devices | Magic, unmerged | merged netlist | wiring capacitance |
 |---|---|---|---|---|
 | mascal_opamp | 129 (77 MOS, 16 MIM, 36 resistors) | 750 (698 MOS fingers) before the PMOS cascodes went from 12 to 48 fingers each; 72 fingers more since, by count | 144 (92 MOS with the 8 dummies, 16 MIM, 36 resistors) | 7,739 fF in 149 pairs |
 | mascal_trimdac | 91 lines, 119 with mult | 121 | 98 (two dummies) | 2,457 fF in 132 pairs |
