@@ -34,9 +34,12 @@ let phase_u_deg = phase_u*180/pi
 let a1k_gain = a1k
 print a0 a1k_gain f3db_hz fu_hz phase_u_deg
 
+* Calibration mode; then the search moves vd and the injected currents by alter, since a
+* reset re-reads the whole circuit and its models
 alterparam swn_level=0
 alterparam swc_level=1
 alterparam cal_level=1
+reset
 foreach k 0 1 2
   set ia = 0
   set ib = 0
@@ -46,17 +49,15 @@ foreach k 0 1 2
   if $k = 2
     set ib = 1e-8
   end
-  alterparam iinj_a = $ia
-  alterparam iinj_b = $ib
+  alter iinja dc = $ia
+  alter iinjb dc = $ib
   set x0 = 0
-  alterparam vd = $x0
-  reset
+  alter vdiff dc = $x0
   op
   let balance = v(pa) - v(pb)
   set f0 = $&balance
   set x1 = 1e-4
-  alterparam vd = $x1
-  reset
+  alter vdiff dc = $x1
   op
   let balance = v(pa) - v(pb)
   set f1 = $&balance
@@ -66,8 +67,7 @@ foreach k 0 1 2
       set x0 = $x1
       set f0 = $f1
       set x1 = $&x2
-      alterparam vd = $x1
-      reset
+      alter vdiff dc = $x1
       op
       let balance = v(pa) - v(pb)
       set f1 = $&balance
@@ -83,19 +83,17 @@ let residual_v = max(abs($residual0), max(abs($residual1), abs($residual2)))
 print vcal vcal_ta vcal_tb residual_v
 
 * First-stage gain about the balance, 50 uV either side, trim as it is
-alterparam iinj_a = 0
-alterparam iinj_b = 0
+alter iinja dc = 0
+alter iinjb dc = 0
 let x = $vcal0 + 5e-5
 set xs = $&x
-alterparam vd = $xs
-reset
+alter vdiff dc = $xs
 op
 let balance = v(pa) - v(pb)
 set fhi = $&balance
 let x = $vcal0 - 5e-5
 set xs = $&x
-alterparam vd = $xs
-reset
+alter vdiff dc = $xs
 op
 let balance = v(pa) - v(pb)
 let g1 = (($fhi) - balance)/1e-4
