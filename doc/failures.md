@@ -418,3 +418,21 @@ Fix: the datasheet takes each run's view from its cells.spice header and leaves 
 
 **A run with no values.** `signoff sim cal --samples 0` leaves values.csv with its header
 alone. Fix: the generator accepts an empty table in one folder and fails if no folder has any.
+
+## Time of the CI run
+
+**Over 30 minutes.** `.ci/run` on a clean clone of commit 20ed3e8 took 1,828 s, against
+1,614 s for commit 464edbe with the same circuits: the machine's load alone moves the run by
+minutes, and the channel's sign-off leaves no slack (about 8,600 CPU seconds on 8 cores, then
+the planted faults). Cause found: every `alterparam ... reset` re-reads the whole circuit and
+the kit's models, about 3 s a time for the channel's core; the trim search (19 of them in the
+model bench's core deck and in each cmrr run) and the model's op-amp searches (about 45 a
+deck) spent most of their time there. Fix: the trim bits are top-level sources in the
+controls (`vt<word>_<bit>`) and the searches `alter` sources instead; `signoff sim
+signoff/mascal.toml model --corner tt` then printed the same words, offsets and gains to the
+last digit (transistor offset -14.025 uV, words 255 and 255, gain 26.018 dB) in 69 s
+against 162 s, and `cmrr --corner tt --samples 8` the same 66.256-67.138 dB.
+
+**A longer step is slower.** tran's longest step raised from 50 ns to 100 ns (`tran --corner
+tt`, extracted): 64,986 time points against 73,954, but 1,101 CPU seconds against 822 alone
+before, with the same figures (26.01786 dB, -88.676 dBc, 0.579725 mA). Kept at 50 ns.
