@@ -7,8 +7,10 @@ if {![file exists $gds]} {
     puts stderr "pex: no layout at $gds"
     exit 1
 }
-file mkdir build/pex
-cd build/pex
+# Each cell in its own folder: the drawn cells share names of generated devices, and two
+# extractions side by side (make -j) would overwrite each other's .ext files
+file mkdir build/pex/$cell
+cd build/pex/$cell
 
 # Read the GDS with the instances' names
 gds readonly false
@@ -29,5 +31,5 @@ ext2spice cthresh 0
 ext2spice merge conservative
 ext2spice hierarchy on
 ext2spice subcircuit top on
-ext2spice -o $cell.magic.spice
+ext2spice -o ../$cell.magic.spice
 quit -noprompt
