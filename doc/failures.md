@@ -436,3 +436,35 @@ against 162 s, and `cmrr --corner tt --samples 8` the same 66.256-67.138 dB.
 **A longer step is slower.** tran's longest step raised from 50 ns to 100 ns (`tran --corner
 tt`, extracted): 64,986 time points against 73,954, but 1,101 CPU seconds against 822 alone
 before, with the same figures (26.01786 dB, -88.676 dBc, 0.579725 mA). Kept at 50 ns.
+
+## Trim DAC's mid-scale DNL under mismatch
+
+The plan asks DNL <= 0.5 LSB at mid-scale; the drawn DAC spreads 0.005-1.90 LSB over 30
+fixed-seed samples at tt (`trimdac --corner tt --samples 30`, extracted; 0.076-1.62 on the
+schematic). The kit's mismatch is on the threshold alone (delvto ~ 1/sqrt(l*w*mult)), so a
+unit's current spreads as sigma_Vt * gm/I ~ 1/(L*sqrt(I)): at the unit's fixed current a wider
+unit gains nothing, a longer one does, and L = 20 um is the kit's longest bin, so length means
+units in series. The gate area on the line grows with the series count, and the line's tail
+after the power-up clamp lets go, C_line/gm_ref, with its square. Attempts, each one bench at
+one corner unless said:
+
+1. **Divider at four times the area** (W = 2, L = 8 for bits 3..0 and the termination), on a
+   hand-edited schematic netlist with paired units: 0.0046-0.754 LSB against 0.0019-0.730
+   without it. The divider is not what spreads the mid-scale step. Not kept.
+2. **Units, reference and sense as series pairs of 4/20**, one middle net a group, MRB and the
+   timer chain at twice their series counts, drawn and extracted (a local branch, trial-dac-pairs, not merged;
+   commit 3701a7a; DRC and LVS pass): DNL 0.012-0.875 LSB extracted (sigma of the magnitude
+   0.208 against 0.465, 5 of 30 seeds above 0.5), 0.055-0.838 on the schematic; cal, dac
+   (range +-4.35 mV at ss_cold), noise (15.93 nV/rtHz at ss_hot) held. But the line carries
+   twice the gate (about 5,600 um2) on a reference of half the gm: the outputs' tail after the
+   clamp went from 1.2-1.3 us to about 3.5 us, and `startup` read bias_settle 27.0 us at
+   ss_cold and 34.5 us at ss_hot (limit 20; 13.35 at tt, 13.1 at ff_hot). Not kept.
+3. **Pairs with a stronger clamp** (MCLAMP 0.42/4 against 0.42/8, commit ae2bb93): the clamp no
+   longer lets go 20 mV short at ss_cold (16.41 us), 13.83 at ss_hot, 18.45 at ff_hot, but it
+   overshoots at tt: 20.02 us against 20. Not kept.
+4. **Series fours** (schematic netlist trial, 30 samples at tt): 0.015-0.62 LSB, four times the
+   gate on the line; not drawn, since pairs already miss the settling row.
+
+The locked bias_settle row and the plan's 6 uA for the DAC hold the unit's length and current
+where they are; a start-up boost of the reference's current, which could shorten the tail,
+was not tried. The row stays in the pending list with the drawn DAC's figure.
