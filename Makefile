@@ -156,18 +156,20 @@ model: build/model/model.vvp build/model/mismatch.txt build/model/bench.done
 	python3 tools/model_summary.py build/model -o build/model/summary.txt
 	cat build/model/summary.txt
 
-# The project's test command: every configuration, on the drawn cells' extracted netlists.
-# The configurations run side by side, each into its own log, printed when all have ended:
-# the channel's transients set the time, and the drawn core's checks fit beside them.
+# The project's test command: the measurement scripts' tests and every configuration, on the
+# drawn cells' extracted netlists. They run side by side, each into its own log, printed when
+# all have ended: the channel's transients set the time, and the rest fits beside them.
 test: netlist rtl rtl-test layout extracted
-	python3 -m pytest -q tests
 	@mkdir -p build/test
 	status=0; pids=""; \
+	echo "pytest: log in build/test/pytest.log"; \
+	python3 -m pytest -q tests > build/test/pytest.log 2>&1 & pids="$$!"; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config: log in build/test/$$(basename $$config .toml).log"; \
 	  signoff run $$config -j $(JOBS) > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/test/pytest.log; \
 	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
 	exit $$status
 
