@@ -141,6 +141,7 @@ build/model/bench.done: benches/model.py $(wildcard benches/model/*.spice) | net
 model: build/model/model.vvp build/model/mismatch.txt build/model/bench.done
 	@rm -f build/model/commands.txt
 	@echo "corner = tt" >> build/model/commands.txt
+	@echo "tree = $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')" >> build/model/commands.txt
 	@echo "params = $(MODEL_PARAMS)" >> build/model/commands.txt
 	@echo "params_cold = $(MODEL_PARAMS_COLD)" >> build/model/commands.txt
 	@echo "params_hot = $(MODEL_PARAMS_HOT)" >> build/model/commands.txt

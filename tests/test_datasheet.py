@@ -143,6 +143,23 @@ def test_without_model_says_so(tmp_path):
     assert not (tmp_path / "out" / "mascal_offset_histogram.png").exists()
 
 
+def test_model_tree_from_its_own_record(tmp_path):
+    case = copy_case(tmp_path)
+    summary = case / "model" / "summary.txt"
+    summary.write_text(summary.read_text().replace("corner = tt", "corner = tt\ntree = abc1234", 1))
+    assert generate(case, tmp_path / "with") == 0
+    text = (tmp_path / "with" / "datasheet.md").read_text()
+    model_row = table_row(text, "model |")
+    assert model_row[-1] == "abc1234"
+    assert "records of" in text and "tree abc1234" in text
+
+
+def test_model_without_tree_names_none(tmp_path):
+    assert generate(CASE, tmp_path) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert table_row(text, "model |")[-1] == "unknown"
+
+
 # Missing and garbled inputs
 
 def test_missing_values_fails(tmp_path, capsys):

@@ -547,7 +547,7 @@ class Datasheet:
             for run in runs.runs if runs else []:
                 self.write(f"| {run.tag} | `{run.command}` | {run_view(run)} | {run.date} | {run.commit} |")
         if self.model:
-            self.write(f"| model | `make model` | model{' at ' + self.model.summary['corner'] if 'corner' in self.model.summary else ''} | {self.model.date} | {self.run.commit} |")
+            self.write(f"| model | `make model` | model{' at ' + self.model.summary['corner'] if 'corner' in self.model.summary else ''} | {self.model.date} | {self.model_tree()} |")
         else:
             self.write("| model | not given (`--no-model`) | | | |")
         self.write("", "Where the op-amp and trim DAC are extracted, the bias, latch, switches and gain network "
@@ -729,6 +729,11 @@ class Datasheet:
         self.write("| trim step, larger of the two words, uV | " + " | ".join(f"{cells[c][0]:.3g}" if c in cells else "" for c in CORNERS) + f" | {view} |",
                    "| trim range, smaller of the two words, ± mV | " + " | ".join(f"{cells[c][1]:.3g}" if c in cells else "" for c in CORNERS) + f" | {view} |")
 
+    def model_tree(self):
+        """The commit that make model recorded when it ran; records older than that line
+        name no tree."""
+        return self.model.summary.get("tree", "unknown")
+
     def model_source(self):
         corner = self.model.summary.get("corner")
         return f"model: make model{' at ' + corner if corner else ''}, records of {self.model.date}"
@@ -746,7 +751,7 @@ class Datasheet:
         axis.set_xlabel("offset after calibration, magnitude, uV")
         axis.set_ylabel("draws")
         axis.legend(fontsize=7)
-        source = f"{self.model_source()}; seeds: {self.run.bench_view('cal')}, run {self.run.tag('cal')}; tree {self.run.commit}"
+        source = f"{self.model_source()}, tree {self.model_tree()}; seeds: {self.run.bench_view('cal')}, run {self.run.tag('cal')}, tree {self.run.commit}"
         name = self.plots.save(figure, "mascal_offset_histogram.png", source)
         self.write(f"![Trimmed offset]({name})", "",
                    f"*Trimmed offset of the model's draws (histogram) with the transistor seeds' offsets marked at each "
@@ -764,7 +769,7 @@ class Datasheet:
         axis.set_ylabel("offset, uV")
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-        source = f"{self.model_source()}; tree {self.run.commit}"
+        source = f"{self.model_source()}; tree {self.model_tree()}"
         name = self.plots.save(figure, "mascal_drift.png", source)
 
         def span(table):
