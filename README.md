@@ -63,9 +63,11 @@ The op-amp and the trim DAC are drawn, and every bench simulates their extracted
 drawn and are simulated from their schematics, with junction areas and the wire-load estimates
 between blocks in mascal_core. Every figure below is on the extracted op-amp and DAC with the
 other blocks on the schematic. Each comes from the `signoff run signoff/mascal.toml` that
-`.ci/run` made on a clean clone of commit 464edbe (25 December 2026, empty HOME, 8 cores:
-1,614 s of wall time, exit 0, SIGNOFF PASS for the channel and for the drawn core, all three
-planted faults of the channel and the core's layout fault caught); the mismatch rows take the
+`.ci/run` made on a clean clone of commit 314549c (26 December 2026, empty HOME, 8 cores:
+1,672 s of wall time, exit 0, SIGNOFF PASS for the channel and for the drawn core, all three
+planted faults of the channel and the core's layout fault caught). Its figures equal those of
+the clean-clone run of commit 464edbe, with the same circuits, to the printed digits; the
+calibration benches' longer step moved the cal offsets by at most 0.013 uV. The mismatch rows take the
 worst of the 8 fixed seeds (the latch rows: sigma of 30). The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high) and ff_hot
 (1.98 V, 125 C, passives low). Schematic figures beside them are in the review table and the

@@ -124,6 +124,22 @@ channel's rows took 1,111 s (23 of 23 items) and its three faults 367 s (start-u
 typed as 18 units, a trim bit never cleared: each caught by the row it is aimed at); the flow
 bench takes about 100 s on 2 cores and the model bench about 3 CPU minutes a corner.
 
+The machine's speed moves these times by up to 40 %: one cal seed at tt took 121 s in the run
+of commit 464edbe and 161-171 s in the two runs below, each with eight runs on the 8 cores,
+and `.ci/run` at commit 20ed3e8, with the circuits and benches of 464edbe, took 1,828 s. The
+searches on operating points then moved their trial words by `alter` on the bit sources, not
+by `alterparam` and `reset` (which re-reads the circuit and the kit's models each time); the
+calibration benches' longest step went from 20 to 50 ns; pytest runs beside the sign-off
+runs and the build four at a time (Design failures, Time of the CI run). `.ci/run` on a clean
+clone with an empty HOME took 1,865 s at commit 0018ffd (the searches changed, the machine
+slow: tran 1,096-1,324 s a corner, the channel's rows 1,399 s, its faults 312 s) and
+1,672 s at commit 314549c (all three changes; tran 1,104-1,254 s a corner, the rows 1,308 s,
+the faults 274 s, the model bench 66-73 s a corner against 162-173 s). Both ended with exit 0
+and SIGNOFF PASS for the channel and for the drawn core, every fault caught; their figures
+equal those of 464edbe except the cal offsets, which moved by at most 0.013 uV. The channel's
+rows are now held by tran at the slowest corner, a single 1.12 ms transient; the faults by the
+start-up slip, whose bias oscillates at ff_hot (250 s for that run alone).
+
 ## Notes on the findings
 
 **R7, decision noise.** ngspice has no noise in transient, so the latch's decision noise is an
