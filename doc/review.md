@@ -49,7 +49,7 @@ design review document.
 | The latch's offset against the plan's 3 mV | `latch --corner tt --samples 30` (and ff_hot, ss_cold), schematic, with the bench's new trip-point search | before: sigma 2.40, 2.16, 3.45 mV at the common modes 1.03, 0.70, 1.45 V (tt), 3.31 mV at 1.45 V at ff_hot; after the input pair went from 8/0.75 to 24/0.75: 1.34, 1.21, 1.94 mV (tt), 1.31, 1.17, 1.82 mV (ff_hot), decisions within 6.2 ns at ss_cold; `cal --corner tt` over 8 seeds: 74.5 cycles, worst offset 39.83 before and 39.81 uV after (two seeds one trim step apart) | handled; project rows latch_offset and latch_offset_high_cm |
 | The trim DAC's mid-scale DNL under mismatch | `trimdac --corner tt --samples 30`, extracted (make model's sigma runs); three attempts, each with `trimdac`, `startup`, `dac`, `cal` and `noise` at one corner (Design failures, Trim DAC's mid-scale DNL) | 0.005 to 1.90 LSB over the 30 seeds, sigma of the magnitude 0.465 LSB, against the plan's 0.5 LSB (random); the offset row holds over the 8 seeds. Units as series pairs, drawn and extracted: 0.012-0.875 LSB (sigma 0.208), but bias_settle 27.0 us at ss_cold and 34.5 us at ss_hot, and 20.02 us at tt with a stronger clamp (limit 20); a larger divider changed nothing; series fours on the schematic 0.015-0.62 LSB | open after three attempts, in the pending list with the drawn DAC's figure |
 | The model's distortion | `make model` (thd) against `tran --corner tt` | the model gives -61.5 dBc at 1 Vpp where the transistors give -88.7 (extracted) and -89.0 dBc (schematic): the model's tanh limit sits after its poles and compresses from mid-range, while in the circuit the Miller loop keeps the output stage linear at 1 kHz; the model's THD is a bound, not a prediction | stated in the datasheet |
-| Drift of a trimmed offset (design review R5) | `make model` (drift, 1 mV on A2 trimmed at 27 C, words held) | -84.5 uV at -40 C and +133.8 uV at 125 C for 1 mV trimmed (the plan estimated 0.33 mV for 1 mV to 125 C: the DAC's current follows the bias's temperature coefficient, which partly tracks the first stage's gm); the nominal sample moves -0.3 and -4.0 uV | reported in the datasheet |
+| Drift of a trimmed offset (design review R5) | `make model` (drift, 1 mV on A2 trimmed at 27 C, words held) | -84.5 uV at -40 C and +133.8 uV at 125 C for 1 mV trimmed (the plan estimated 0.33 mV for 1 mV to 125 C: the DAC's current follows the bias's temperature coefficient, which partly tracks the first stage's gm); the nominal sample moves -0.3 and -4.0 uV. After the PMOS cascodes were widened, `make model` at tree 8ce87a4 (26 December 2026): -84.7 and +135.6 uV for 1 mV, the nominal sample -0.5 and -2.1 uV | reported in the datasheet |
 
 ## Figures before and after the corner work
 
