@@ -138,7 +138,11 @@ the faults 274 s, the model bench 66-73 s a corner against 162-173 s). Both ende
 and SIGNOFF PASS for the channel and for the drawn core, every fault caught; their figures
 equal those of 464edbe except the cal offsets, which moved by at most 0.013 uV. The channel's
 rows are now held by tran at the slowest corner, a single 1.12 ms transient; the faults by the
-start-up slip, whose bias oscillates at ff_hot (250 s for that run alone).
+start-up slip, whose bias oscillates at ff_hot (250 s for that run alone). A third clean-clone run, at commit
+a9d4b77 (the same circuits and benches; documents, the datasheet and the model's tree record
+changed), took 1,318 s with the machine fast again (tran 755-868 s a corner, one cal seed
+118 s, the channel's rows 963 s, its faults 277 s), exit 0, SIGNOFF PASS for both
+configurations, and every figure equal to the run of 314549c.
 
 ## Notes on the findings
 
