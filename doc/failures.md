@@ -468,3 +468,7 @@ one corner unless said:
 The locked bias_settle row and the plan's 6 uA for the DAC hold the unit's length and current
 where they are; a start-up boost of the reference's current, which could shorten the tail,
 was not tried. The row stays in the pending list with the drawn DAC's figure.
+
+**Other solver settings.** On one cal seed at tt run by hand (extracted): Gear integration took
+148 CPU seconds against 95 s with the trapezoidal rule; `.option klu` aborted the transient
+after 738 time points. Neither kept.
