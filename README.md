@@ -108,15 +108,17 @@ words 255 and 255 at every corner; supply current 0.529, 0.648 and 0.664 mA at s
 and ff_hot; THD at 1 Vpp -72.9, -57.1 and -89.0 dBc there; A2's output PMOS V_SD − V_SD,sat at
 the 1.4 V peak +75 mV at tt, -39 mV at ss_cold, -223 mV at ss_hot and +155 mV at ff_hot (the
 plan asks for 50 mV; after three attempts the miss stays in the pending list). The op-amp's
-loaded open-loop gain as A1 (opamp_ac) is 79.1, 76.5, 75.5 and 72.5 dB extracted at tt,
-ss_cold, ss_hot and ff_hot, over the plan's 70. The crossings (fast process at 1.62 V and
+loaded open-loop gain as A1 is 79.1, 76.5, 75.5 and 72.5 dB extracted at tt, ss_cold,
+ss_hot and ff_hot, over the plan's 70 (`signoff sim signoff/mascal.toml opamp_ac --corner C`
+on the circuits of commit ed6e090, which the CI run's have). The crossings (fast process at 1.62 V and
 125 C, fast at 1.98 V and -40 C, slow with low passives, fast with high passives) are in the
 review table for the op-amp before its cascodes were widened.
 
 `signoff/pending`, which CI prints, holds what is not met and is no row of the
 specification: A2's output headroom at 1.62 V and the trim DAC's DNL under mismatch against
 the plan's budget. At 10 Hz the noise rises at the ends
-of the trim range (121 nV/rtHz at mid-code at tt), a stretch row that gates nothing.
+of the trim range (121 nV/rtHz at mid-code at tt, extracted, in the same CI run), a stretch row
+that gates nothing.
 
 ## Drawn cells
 
