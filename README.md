@@ -116,7 +116,8 @@ review table for the op-amp before its cascodes were widened.
 
 `signoff/pending`, which CI prints, holds what is not met and is no row of the
 specification: A2's output headroom at 1.62 V and the trim DAC's DNL under mismatch against
-the plan's budget. At 10 Hz the noise rises at the ends
+the plan's budget; and the specification's stretch row on noise at 10 Hz, which gates nothing
+and is missed at the ends of the trim range. At 10 Hz the noise rises at the ends
 of the trim range (121 nV/rtHz at mid-code at tt, extracted, in the same CI run), a stretch row
 that gates nothing.
 
