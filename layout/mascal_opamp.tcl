@@ -49,7 +49,7 @@ proc device {name kind w l nf tie} {
     } elseif {$kind eq "mim"} {
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax 50 lmax 50
     } else {
-        set model [dict get {pfet pfet_01v8 lvt pfet_01v8_lvt nfet nfet_01v8} $kind]
+        set model [dict get {pfet pfet_01v8 lvt pfet_01v8_lvt nfet nfet_01v8 nlvt nfet_01v8_lvt} $kind]
         magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m $rows \
             guard 1 topc 1 botc 0 viagl 100
     }
@@ -82,7 +82,7 @@ proc device {name kind w l nf tie} {
         }
         dict set g ring [list [expr {$rx - $left}] 0.5]
     } elseif {$kind ne "mim"} {
-        lassign [extent pdiff,ndiff,pdiffc,ndiffc,pfet,nfet,pfetlvt $left $bottom $right $top] dl db dr dt
+        lassign [extent pdiff,ndiff,pdiffc,ndiffc,pfet,nfet,pfetlvt,nfetlvt $left $bottom $right $top] dl db dr dt
         lassign [extent poly $left $bottom $right $top] pl pb pr pt
         set pitch [expr {($dr - $dl - 0.29) / $nf}]
         set cols {}
@@ -391,9 +391,9 @@ set y [row pcasc $y 0 {{MKA lvt 8 2 24x2 0 PA vcp ya} {MKB lvt 8 2 24x2 0 PB vcp
 set y [row mirror $y 0 {{MMA lvt 8 3 3 1 ya PB VDD} {MMB lvt 8 3 3 1 yb PB VDD}} 1]
 
 # Miller switch, nulling resistor, equaliser and the inverters of CAL and EQ
-set y [row miller $y 0 [list {MSCP pfet 5 0.15 8 0 mz CAL PA} {MEP pfet 2 0.15 1 0 PB eqb PA} \
+set y [row miller $y 0 [list {MSCP lvt 5 0.35 8 0 mz CAL PA} {MEP pfet 2 0.15 1 0 PB eqb PA} \
     {MICP pfet 1 0.15 1 1 calb CAL VDD} {MIEP pfet 1 0.15 1 1 eqb EQ VDD} \
-    {MSCN nfet 5 0.15 8 0 PA calb mz} {MEN nfet 1 0.15 1 0 PA EQ PB} \
+    {MSCN nlvt 5 0.15 8 0 PA calb mz} {MEN nfet 1 0.15 1 0 PA EQ PB} \
     {MICN nfet 0.5 0.15 1 1 calb CAL VSS} {MIEN nfet 0.5 0.15 1 1 eqb EQ VSS} \
     [list RZ r2p85 2.85 $rz_l 1 0 mc mz -]]]
 set core_bottom $y
