@@ -158,6 +158,64 @@ def test_signoff_table_known_cells(sheet):
     assert table_row(text, "Supply current", section)[2] == "not run"
 
 
+def test_noise_rows_name_the_trim_words(sheet):
+    text = sheet[0]
+    conditions = table_row(text, "Input-referred noise density at 10 kHz", "Summary")[1]
+    assert "with both trim words equal (256, 0 or 511)" in conditions
+    assert "trim words" not in table_row(text, "Input-referred noise density at 10 Hz", "Summary")[1]
+
+
+# A row held at a moved supply and temperature
+
+def test_moved_row_in_its_corner_column(sheet):
+    text = sheet[0]
+    section = "Sign-off table"
+    moved = table_row(text, "Phase margin of the first op-amp in its loop at 1.62 V, -40 C", section)
+    assert moved[2:4] == ["", "74.75"] and moved[6] == "met on the schematic"
+    # The row held at the bare corners keeps its own values
+    assert table_row(text, "Phase margin of the first op-amp in its loop |", section)[2:4] == ["91.5", "75.25"]
+    line = [row for row in rows(text, "Phase margin of the first", "Summary") if "1.62 V" in row[1]]
+    assert len(line) == 1 and line[0][2:5] == ["74.75", "", "74.75"]
+    assert "corner ss_hot temp=-40 vdd=1.62" in line[0][1]
+    assert "ss_hot at 1.62 V, -40 C" in text.split("## Stability")[1].split("\n## ")[0]
+
+
+def test_moved_places():
+    assert datasheet.split_place("ff_hot temp=-40 vdd=1.62") == ("ff_hot", {"temp": -40.0, "vdd": 1.62})
+    assert datasheet.split_place("tt") == ("tt", {})
+    for garbled in ("ff_hot temp", "ff_hot temp=cold", "temp=-40", "ff_hot =1.62"):
+        with pytest.raises(datasheet.DataError):
+            datasheet.split_place(garbled)
+    assert datasheet.moved_place("ff_hot_temp_-40_vdd_1.62") == "ff_hot temp=-40 vdd=1.62"
+    assert datasheet.moved_place("ss_cold_vdd_1.8") == "ss_cold vdd=1.8"
+    for other in ("ff_hot", "ss_cold", "ff_hot_sample_3", "ff_hot_temp_-40_vdd_1.62_sample_2", "ff_low_hot"):
+        assert datasheet.moved_place(other) == ""
+    assert datasheet.place_label("ff_hot temp=-40 vdd=1.62") == "ff_hot at 1.62 V, -40 C"
+    assert datasheet.place_label("ff_hot vdd=1.62 temp=-40") == "ff_hot at 1.62 V, -40 C"
+    assert datasheet.place_label("tt") == "tt"
+
+
+def test_row_holds_only_its_own_place():
+    moved = datasheet.Row("pm_a1_low_cold", "stab", "pm_a1_deg", low=55, at={"vdd": 1.62, "temp": -40})
+    plain = datasheet.Row("pm_a1", "stab", "pm_a1_deg", low=55)
+    assert moved.holds("ff_hot temp=-40 vdd=1.62", "ff_hot")
+    assert moved.holds("ff_hot vdd=1.62 temp=-40.0", "ff_hot")
+    assert not moved.holds("ff_hot", "ff_hot")
+    assert not moved.holds("ff_hot temp=-40 vdd=1.8", "ff_hot")
+    assert not moved.holds("ff_hot temp=-40", "ff_hot")
+    assert not moved.holds("tt temp=-40 vdd=1.62", "ff_hot")
+    assert plain.holds("ff_hot", "ff_hot") and not plain.holds("ff_hot temp=-40 vdd=1.62", "ff_hot")
+    swept = datasheet.Row("r", "stab", "x", low=55, at={"temp": [-40, 125]})
+    assert swept.holds("tt temp=125", "tt") and swept.holds("tt temp=-40", "tt") and not swept.holds("tt temp=27", "tt")
+
+
+def test_garbled_place_fails(tmp_path):
+    case = copy_case(tmp_path)
+    values = case / "runs" / "mascal" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("ss_hot temp=-40 vdd=1.62", "ss_hot temp=cold vdd=1.62"))
+    assert generate(case, tmp_path / "out") == 1
+
+
 def schematic_copy(case):
     """The case's channel run as a schematic run beside it."""
     schematic = case / "runs" / "schematic"
@@ -178,7 +236,7 @@ def test_schematic_columns_beside_extracted(tmp_path):
     section = "Sign-off table"
     assert table_row(text, "row |", section)[2:6] == ["tt extracted", "ss_hot extracted", "tt schematic", "ss_hot schematic"]
     assert table_row(text, "Phase margin of the first op-amp", section)[6] == "extracted (mascal_opamp); schematic"
-    lines = rows(text, "Phase margin of the first", "Summary")
+    lines = [line for line in rows(text, "Phase margin of the first", "Summary") if "1.62 V" not in line[1]]
     assert [line[6] for line in lines] == ["extracted (mascal_opamp)", "schematic"]
     assert lines[1][7] == "R3, `runs/schematic` at 0123456789"
     assert "| R3 | `runs/schematic` | 0123456789 | `signoff sim signoff/mascal.toml tran --schematic` |" in text
@@ -294,7 +352,7 @@ def test_introduction_from_the_run(tmp_path):
     values.write_text(values.read_text().replace("noise_10k,ss_hot,16.25", "noise_10k,ss_hot,17.75"))
     assert generate(case, tmp_path / "out") == 0
     introduction = (tmp_path / "out" / "datasheet.md").read_text().split("## Runs")[0]
-    assert "noise at 10 kHz 12 to 17.75 nV/rtHz" in introduction
+    assert "noise at 10 kHz, with both trim words equal (256, 0 or 511), 12 to 17.75 nV/rtHz" in introduction
     assert "gain after calibration is 25.95 to 26.01 dB" in introduction
     assert "1.62 to 1.98 V and -40 to 125 C" in introduction
     assert "1 kohm arms" in introduction and "5 pF || 100 kohm" in introduction and "0.9 V reference" in introduction

@@ -34,6 +34,14 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL", "ERROR")
 FIXTURE = ROOT / "benches" / "fixture.spice"
 
+# The noise bench runs both trim words equal, at mid-code and then at each end (benches/noise.sp), and the
+# bias noise in the two trim currents cancels in OUT only when they are equal: its 10 kHz figures say so
+NOISE_WORDS = "with both trim words equal (256, 0 or 511)"
+NOISE_FIGURE = "noise.en_10k_nv"
+
+# A row held at a moved supply or temperature, in the words of its conditions
+MOVED_UNITS = {"vdd": "V", "temp": "C"}
+
 # Constants of method: the calibration integrates each decision's residual for 1 us (the
 # sequence's cycle), so the decision-noise estimate integrates the white density over it
 INTEGRATION_S = 1e-6
@@ -102,6 +110,20 @@ class Row:
     stretch: bool = False
     corners: list = None
     samples: int = 0
+    at: dict = None
+
+    @property
+    def moved(self):
+        """Each moved condition of the row (its at key) with the values it takes."""
+        return {name: sorted(value if isinstance(value, list) else [value]) for name, value in (self.at or {}).items()}
+
+    def holds(self, place, corner):
+        """Whether a values.csv place is this row's own at a corner: the corner with the row's moved
+        conditions, or the bare corner for a row that moves none."""
+        base, moved = split_place(place)
+        if base != corner or set(moved) != set(self.moved):
+            return False
+        return all(any(math.isclose(moved[name], float(value)) for value in values) for name, values in self.moved.items())
 
     @property
     def limit(self):
@@ -175,7 +197,7 @@ def read_config(path):
         bench, _, figure = entry["figure"].partition(".")
         rows.append(Row(entry["name"], bench, figure, entry.get("unit", ""), entry.get("about", ""),
                         entry.get("min"), entry.get("max"), entry.get("stretch", False),
-                        entry.get("corners"), entry.get("samples", 0)))
+                        entry.get("corners"), entry.get("samples", 0), entry.get("at")))
     benches = {entry["name"]: entry for entry in top.get("bench", [])}
     return rows, corners, benches
 
@@ -324,6 +346,39 @@ def parse_where(where):
     return " ".join(words), sample, statistic.strip()
 
 
+def split_place(place):
+    """A place's corner and its moved conditions: 'ff_hot temp=-40 vdd=1.62' is ff_hot with temp -40
+    and vdd 1.62."""
+    corner, *words = place.split() or [""]
+    if not corner or "=" in corner:
+        raise DataError(f"'{place}' names no corner")
+    moved = {}
+    for word in words:
+        name, equals, text = word.partition("=")
+        try:
+            if not name or not equals:
+                raise ValueError
+            moved[name] = float(text)
+        except ValueError:
+            raise DataError(f"'{place}': '{word}' is no NAME=VALUE") from None
+    return corner, moved
+
+
+def moved_text(moved):
+    """Moved conditions in words: {'vdd': [1.62], 'temp': [-40]} is '1.62 V, -40 C'."""
+    words = []
+    for name in sorted(moved, key=lambda name: (name not in MOVED_UNITS, list(MOVED_UNITS).index(name) if name in MOVED_UNITS else 0, name)):
+        values = " and ".join(f"{float(value):g}" for value in moved[name])
+        words.append(f"{values} {MOVED_UNITS[name]}" if name in MOVED_UNITS else f"{name} {values}")
+    return ", ".join(words)
+
+
+def place_label(place):
+    """A place for a legend or caption: 'ff_hot temp=-40 vdd=1.62' is 'ff_hot at 1.62 V, -40 C'."""
+    corner, moved = split_place(place)
+    return f"{corner} at {moved_text({name: [value] for name, value in moved.items()})}" if moved else corner
+
+
 def read_values(path):
     """Every value of sign-off's spec/values.csv."""
     path = Path(path)
@@ -341,7 +396,8 @@ def read_values(path):
         try:
             value = float(text)
             corner, sample, statistic = parse_where(where)
-        except ValueError:
+            split_place(corner)
+        except (ValueError, DataError):
             raise DataError(f"{path}:{number}: cannot read '{text}' at '{where}'") from None
         if not math.isfinite(value):
             raise DataError(f"{path}:{number}: {row} is {text}")
@@ -406,6 +462,17 @@ def read_core(folder):
     run.report = read_report(folder)
     run.verdict = read_verdict(folder, run.report)
     return run
+
+
+def moved_place(name):
+    """The place of a point folder at a corner with moved conditions, 'ff_hot_temp_-40_vdd_1.62' for
+    ff_hot temp=-40 vdd=1.62; empty for any other folder (a bare corner, a seed's)."""
+    for corner in CORNERS:
+        match = re.fullmatch(re.escape(corner) + r"((?:_[a-z]+_-?\d+(?:\.\d+)?)+)", name)
+        pairs = re.findall(r"_([a-z]+)_(-?[\d.]+)", match[1]) if match else []
+        if pairs and all(key != "sample" for key, _ in pairs):
+            return " ".join([corner] + [f"{key}={value}" for key, value in pairs])
+    return ""
 
 
 def point_folder(run, bench, corner, sample=0):
@@ -841,7 +908,8 @@ class Datasheet:
         return [value for value in runs.values if value.row in names]
 
     def points(self, bench, runs=None):
-        """(corner, folder) of each corner's nominal run of a bench, else its first seed's, in corner order."""
+        """(corner, folder) of each corner's nominal run of a bench, else its first seed's, in corner order;
+        then each nominal run at a corner with moved conditions, as its place."""
         run = (runs or self.run).of(bench)
         folder = run.folder / "spec" / bench
         found = [(corner, point_folder(run, bench, corner)) for corner in CORNERS]
@@ -851,7 +919,7 @@ class Datasheet:
             found = [(corner, path) for corner, path in found if path.is_dir()]
         if not found:
             raise DataError(f"{folder}: no run at any of {', '.join(CORNERS)}")
-        return found
+        return found + [(place, path) for path in points_of(run, bench) if (place := moved_place(path.name))]
 
     def curves(self, bench, file, names):
         return [(corner, folder, read_curve(folder / file, names)) for corner, folder in self.points(bench)]
@@ -868,7 +936,7 @@ class Datasheet:
 
     def header(self):
         gains = self.row_values(self.run, "tran.gain_db")
-        noise = self.row_values(self.run, "noise.en_10k_nv")
+        noise = self.row_values(self.run, NOISE_FIGURE)
         if not gains or not noise:
             raise DataError("the extracted run holds no tran.gain_db or noise.en_10k_nv value for the introduction")
         corners = [self.corners[name] for name in CORNERS if name in self.corners]
@@ -883,7 +951,7 @@ class Datasheet:
                    "offset of each op-amp with a current trim word, found by one successive-approximation sequencer "
                    f"through a StrongARM latch. Over the specification's corners, {min(vdd):g} to {max(vdd):g} V and "
                    f"{min(temp):g} to {max(temp):g} C, its gain after calibration is {span_text([v.value for v in gains])} dB "
-                   f"and its input noise at 10 kHz {span_text([v.value for v in noise])} nV/rtHz "
+                   f"and its input noise at 10 kHz, {NOISE_WORDS}, {span_text([v.value for v in noise])} nV/rtHz "
                    f"({self.run.bench_view('tran')}; run {run.name}).", "")
 
     def runs_section(self):
@@ -944,6 +1012,8 @@ class Datasheet:
             parameter, conditions = split_about(row)
             if row.bench == "flow":
                 conditions = "; ".join(filter(None, [conditions, self.flow_conditions(row)]))
+            if f"{row.bench}.{row.figure}" == NOISE_FIGURE:
+                conditions = "; ".join(filter(None, [conditions, NOISE_WORDS]))
             lines = [self.summary_line(parameter + " (stretch)" * row.stretch, conditions, values, row.unit, runs, row.bench)
                      for runs in self.views if (values := [value for value in runs.values if value.row == row.name])]
             self.write(*lines or [f"| {parameter} | {conditions} | | | | {row.unit} | not run | |"])
@@ -1009,16 +1079,16 @@ class Datasheet:
                    "own status of the row in its spec/table.md, as printed.", "",
                    "Corners: " + "; ".join(corner_text(corner) for corner in corners) + ".", "")
         columns = [(label, runs, corner) for label, runs in labelled for corner in CORNERS
-                   if any(value.corner == corner for value in runs.values)]
+                   if any(split_place(value.corner)[0] == corner for value in runs.values)]
         header = ["row", "limit"] + [corner + f" {label}" * (len(labelled) > 1) for label, _, corner in columns] + ["view", "run", "sign-off"]
         self.write("| " + " | ".join(header) + " |", "|---" * len(header) + "|")
         for row in self.rows:
-            cells = [cell_text(row, [value.value for value in runs.values if value.row == row.name and value.corner == corner])
+            cells = [cell_text(row, [value.value for value in runs.values if value.row == row.name and row.holds(value.corner, corner)])
                      for _, runs, corner in columns]
             if not any(cells):
                 cells = ["not run"] * len(columns)
             two_sided = row.low is not None and row.high is not None
-            name = split_about(row)[0]
+            name = split_about(row)[0] + f" at {moved_text(row.moved)}" * bool(row.at)
             seeds = max((value.sample for _, runs in labelled for value in runs.values if value.row == row.name), default=0)
             name += f", worst of {seeds} seeds" * bool(seeds and not two_sided) + " (stretch)" * row.stretch
             status = "; ".join((runs.status.get(row.about or row.name) or "not run") + f" ({label})" * (len(labelled) > 1)
@@ -1166,15 +1236,17 @@ class Datasheet:
         found = []
         for column, amplifier in enumerate(("a1", "a2")):
             curves = self.curves("stab", f"loop_{amplifier}.txt", ["loop_db", "loop_phase"])
-            for corner, folder, columns in curves:
-                axes[0][column].semilogx(columns["frequency"], columns["loop_db"], color=COLOURS.get(corner), label=corner)
-                axes[1][column].semilogx(columns["frequency"], columns["loop_phase"], color=COLOURS.get(corner), label=corner)
+            for place, folder, columns in curves:
+                corner, moved = split_place(place)
+                style = {"color": COLOURS.get(corner), "ls": "--" if moved else "-", "label": place_label(place)}
+                axes[0][column].semilogx(columns["frequency"], columns["loop_db"], **style)
+                axes[1][column].semilogx(columns["frequency"], columns["loop_phase"], **style)
             axes[0][column].set_title(f"{amplifier.upper()} loop gain", fontsize=9)
             axes[0][column].axhline(0, color="k", lw=0.6)
             axes[1][column].axhline(-180 + margin, color="k", ls=":", lw=0.8)
             axes[1][column].set_ylim(-360, 10)
             axes[1][column].set_xlabel("frequency, Hz")
-            found = [corner for corner, _, _ in curves]
+            found = [place_label(place) for place, _, _ in curves]
         axes[0][0].set_ylabel("magnitude, dB")
         axes[1][0].set_ylabel("phase, deg")
         axes[0][0].legend(fontsize=7)

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Datasheet test runs and model records."""
 
-# Writes tests/cases/datasheet: runs/mascal (a sign-off run of the channel at tt and ss_hot, in
-# the layout that signoff and the benches' wrdata calls give), runs/mascal_core (the drawn
+# Writes tests/cases/datasheet: runs/mascal (a sign-off run of the channel at tt and ss_hot, and
+# of the stab bench at ss_hot moved to 1.62 V and -40 C for a row held there, in the layout that
+# signoff and the benches' wrdata calls give), runs/mascal_core (the drawn
 # core's run: report, printed output), model (the model's records), each with the tree record
 # that the Makefile writes. Every figure is made up with a known answer: the noise density is
 # flat at 10 and 20 nV/rtHz, each row's worst value is placed neither first nor last among its
@@ -44,6 +45,7 @@ VALUES = [
     ("gain", "ss_hot", 25.98, "dB"), ("gain", "ss_hot", 26.01, "dB"),
     ("pm_a1", "tt", 91.5, "deg"), ("pm_a1", "ss_hot", 75.25, "deg"),
     ("pm_a2", "tt", 93.0, "deg"), ("pm_a2", "ss_hot", 93.75, "deg"),
+    ("pm_a1_low_cold", "ss_hot temp=-40 vdd=1.62", 74.75, "deg"),
     ("offset", "tt sample 1", 20.0, "uV"), ("offset", "tt sample 2", 61.5, "uV"), ("offset", "tt sample 3", 39.8, "uV"),
     ("offset", "ss_hot sample 1", 70.5, "uV"), ("offset", "ss_hot sample 2", 12.0, "uV"), ("offset", "ss_hot sample 3", 33.0, "uV"),
     ("cal_cycles", "tt sample 1", 74.5, "cycles"), ("cal_cycles", "tt sample 2", 74.5, "cycles"), ("cal_cycles", "tt sample 3", 74.5, "cycles"),
@@ -64,6 +66,9 @@ ABOUT = {
     "gain": ("Small-signal gain, every value printed from 10 Hz to 10 kHz", "at least 25.6, at most 26.4"),
     "pm_a1": ("Phase margin of the first op-amp in its loop", "at least 55"),
     "pm_a2": ("Phase margin of the second op-amp in its loop", "at least 55"),
+    "pm_a1_low_cold": ("Phase margin of the first op-amp in its loop, at 1.62 V and -40 C on the fast corner (fast "
+                       "transistors, low passives); the specification's limit at a corner of its ranges that the locked "
+                       "corners leave out", "at least 55"),
     "offset": ("Input-referred offset after calibration, magnitude, over the fixed-seed mismatch set", "at most 250"),
     "cal_cycles": ("Clock cycles from reset release to calibration done, over the fixed-seed mismatch set", "at most 100"),
     "cmrr": ("CMRR at 1 kHz, common-mode tone on the bridge, over the fixed-seed mismatch set (typical corner)", "at least 60"),
@@ -77,6 +82,9 @@ ABOUT = {
                      "common mode 1.03 V where the op-amp's first stage holds PA and PB during calibration at tt; found by "
                      "bisection over single strobes in the latch's block bench", "at most 3"),
 }
+
+# The stab bench's run at a corner with its supply and temperature moved, for a row that holds it there
+MOVED = "ss_hot_temp_-40_vdd_1.62"
 
 # Printed by the cal bench's settled state, each seed: offset_settled_uv, settle_shift_uv
 SETTLED = {("tt", 1): (22.0, 2.0), ("tt", 2): (58.5, -3.0), ("tt", 3): (41.0, 1.25),
@@ -183,12 +191,13 @@ def write_run():
             "phase_curve_deg": np.degrees(np.angle(response))})
         write_columns(bench_folder("noise", corner) / "noise_curve.txt", {
             "frequency": frequency, "density_nv": np.full(len(frequency), density)})
-        folder = bench_folder("stab", corner)
-        for amplifier, unity in (("a1", 4e6), ("a2", 1.3e5)):
-            loop = unity / (1j * frequency[2:]) / (1 + 1j * frequency[2:] / 5e7)
-            write_columns(folder / f"loop_{amplifier}.txt", {
-                "frequency": frequency[2:], "loop_db": 20 * np.log10(np.abs(loop)),
-                "loop_phase": np.degrees(np.unwrap(np.angle(loop)))})
+        for point in (corner, MOVED) if corner == "ss_hot" else (corner,):
+            folder = bench_folder("stab", point)
+            for amplifier, unity in (("a1", 4e6), ("a2", 1.3e5)):
+                loop = unity / (1j * frequency[2:]) / (1 + 1j * frequency[2:] / 5e7)
+                write_columns(folder / f"loop_{amplifier}.txt", {
+                    "frequency": frequency[2:], "loop_db": 20 * np.log10(np.abs(loop)),
+                    "loop_phase": np.degrees(np.unwrap(np.angle(loop)))})
         time = np.linspace(0, 90e-6, 91)
         for sample in (1, 2, 3):
             settled, shift = SETTLED[(corner, sample)]

@@ -6,6 +6,7 @@
 | Small-signal gain, every value printed from 10 Hz to 10 kHz | at least 25.6, at most 26.4 | 26 | | tt | 25.98 | 26.02 | met on the schematic |
 | Phase margin of the first op-amp in its loop | at least 55 | 91.5 | | tt | 75.25 | 91.5 | met on the schematic |
 | Phase margin of the second op-amp in its loop | at least 55 | 93 | | tt | 93 | 93.75 | met on the schematic |
+| Phase margin of the first op-amp in its loop, at 1.62 V and -40 C on the fast corner (fast transistors, low passives); the specification's limit at a corner of its ranges that the locked corners leave out | at least 55 | 74.75 | | tt | 74.75 | 74.75 | met on the schematic |
 | Input-referred offset after calibration, magnitude, over the fixed-seed mismatch set | at most 250 | 20 | | tt | 12 | 70.5 | met on the schematic |
 | Clock cycles from reset release to calibration done, over the fixed-seed mismatch set | at most 100 | 74.5 | | tt | 74.5 | 74.5 | met on the schematic |
 | CMRR at 1 kHz, common-mode tone on the bridge, over the fixed-seed mismatch set (typical corner) | at least 60 | 66.5 | | tt | 65.25 | 67 | met on the schematic |
