@@ -240,6 +240,22 @@ pole sets the phase. A sweep of Rz showed 45° at ss_hot with 3.1 kohm and 49° 
 1.9 kohm at 37 pF, and the reference current moved the margin from 34° to 80°. Fix: 58 pF and
 2.5 kohm, from a sweep over the eight corners and crossings with the corrected bias.
 
+**A1's margin at fast transistors, 1.62 V and -40 C.** The sign-off corners and the crossings
+held no fast corner that is both cold and at the low supply. There (ff_hot moved to 1.62 V
+and -40 C, low passives) `stab` gave A1 49.6° at 9.32 MHz extracted and 39.8° at 12.2 MHz on
+the schematic. In normal mode the CAL switch carries RZ's current into PA, and both of its
+terminals sit at PA, 0.87 V at that corner, where both standard-threshold halves were below
+threshold (the NMOS at V_GS 0.75 V, the PMOS at V_SG 0.87 V, both with body effect): 0.43 mS,
+2.3 kohm, against 2.2 mS at tt. With gm1·Rz above 1 past the zero, the nulling resistance
+about doubled where gm1 is highest, and A1's loop kept its gain up to the parasitic poles. A
+scratch run at fs, 1.62 V, -40 C, low passives (no corner of the sign-off) gave the switch 7 kohm and the
+loop -37°; at ff and fs, 1.7 V, -40 C, typical passives, 57.8° and 42.6°. Fix: both halves low-Vt
+(nfet_01v8_lvt 40/0.15, pfet_01v8_lvt 40/0.35), 35-245 ohm in scratch runs of the core on the
+schematic at tt, ss, ff, sf and fs over 1.62-1.98 V and -40 and 125 C; A1 74.8° at 2.67 MHz at
+the new corner (extracted), which the project rows pm_a1_low_cold and pm_a2_low_cold hold. A
+low-Vt PMOS beside the standard NMOS also stayed on (71-350 ohm), but left the switch a larger
+part of the nulling resistance at ss_hot.
+
 **Cascode compensation tried.** Cc was moved from PA to TA, the NMOS cascode's source, with
 no nulling resistor (a scratch copy of the netlist). A1's loop then crossed at 14-30 MHz with
 no margin at any corner. TA carries only the cascode's 17 uA, so its impedance (about
@@ -490,6 +506,16 @@ controls (`vt<word>_<bit>`) and the searches `alter` sources instead; `signoff s
 signoff/mascal.toml model --corner tt` then printed the same words, offsets and gains to the
 last digit (transistor offset -14.025 uV, words 255 and 255, gain 26.018 dB) in 69 s
 against 162 s, and `cmrr --corner tt --samples 8` the same 66.256-67.138 dB.
+
+**tran past 30 minutes.** `.ci/run` on a clean clone of commit 3499e08 (the CAL switch of
+low-Vt halves) ended after 2,663 s with tran at tt, ss_cold and ff_hot stopped at sign-off's
+30-minute time-out, and the rows function_tt, function and idd without a value; every other
+row was met. The same 1.12 ms at tt run alone, side by side with the op-amp before the change:
+1,344 s and 73,952 time points, against 1,431 s and 73,946 points, so the circuit did not slow
+the run; the machine did (the whole bench took 986-1,047 s a corner in the CI run of 4b165f6).
+About 40,000 of the points are the 2,000 clock edges after calibration, about 20 points each,
+and the rest the 50 ns longest step between them. Fix: the tran bench may take 60 minutes
+(`minutes = 60`).
 
 **A longer step is slower.** tran's longest step raised from 50 ns to 100 ns (`tran --corner
 tt`, extracted): 64,986 time points against 73,954, but 1,101 CPU seconds against 822 alone
