@@ -195,6 +195,14 @@ def test_moved_places():
     assert datasheet.place_label("tt") == "tt"
 
 
+def test_place_words_in_corner_order():
+    places = ["ff_hot temp=-40 vdd=1.62", "tt temp=-40 vdd=1.62", "ss_cold", "ss_hot temp=-40 vdd=1.62"]
+    for given in (places, places[::-1]):
+        values = [datasheet.Value("r", place, 0, 1.0) for place in given]
+        assert datasheet.place_words(values) == ("corners tt temp=-40 vdd=1.62, ss_cold, ss_hot temp=-40 vdd=1.62, "
+                                                 "ff_hot temp=-40 vdd=1.62")
+
+
 def test_row_holds_only_its_own_place():
     moved = datasheet.Row("pm_a1_low_cold", "stab", "pm_a1_deg", low=55, at={"vdd": 1.62, "temp": -40})
     plain = datasheet.Row("pm_a1", "stab", "pm_a1_deg", low=55)

@@ -629,7 +629,7 @@ def split_about(row):
 
 def place_words(values):
     """The corners and seeds that values cover, for a conditions cell."""
-    corners = sorted({value.corner for value in values}, key=order)
+    corners = sorted({value.corner for value in values}, key=lambda place: (order(split_place(place)[0]), place))
     seeds = {value.sample for value in values if value.sample}
     statistics = {value.statistic for value in values if value.statistic}
     words = [("corners " if len(corners) > 1 else "corner ") + ", ".join(corners)]
