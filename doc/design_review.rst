@@ -247,3 +247,9 @@ kept in the project's review table (MASCAL review table, section Findings).
      - Low
      - The plate overlap taken out in the extraction script.
      - stab at ss_cold and ff_hot with the corrected netlist.
+   * - W1
+     - At ff, 1.62 V, -40 C, PA sat where both standard halves of the CAL switch in
+       series with RZ were off: A1 49.6°.
+     - High
+     - Both switch halves low-Vt.
+     - Project rows pm_a1_low_cold and pm_a2_low_cold; stab at the crossings.

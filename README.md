@@ -31,7 +31,7 @@ successive-approximation FSM sets a 9-bit current trim word for each op-amp.
 
 | block | file | what it is |
 |---|---|---|
-| mascal_opamp | xschem/mascal_opamp.sch, layout/mascal_opamp.tcl | two-stage Miller op-amp; input pair of 24 pfet_01v8_lvt units a side, folded first stage, CAL opens Cc, EQ shorts PA to PB; drawn |
+| mascal_opamp | xschem/mascal_opamp.sch, layout/mascal_opamp.tcl | two-stage Miller op-amp; input pair of 24 pfet_01v8_lvt units a side, folded first stage, CAL opens Cc through a switch of low-Vt halves, EQ shorts PA to PB; drawn |
 | mascal_trimdac | xschem/mascal_trimdac.sch, layout/mascal_trimdac.tcl | 9-bit binary-weighted PMOS current steering into TA/TB, ±2.04-2.48 mV of range (at least 6σ of the op-amp's offset) in LSBs of 8.0-9.7 uV (`dac` at the four corners, extracted, circuits of 4b165f6); 16 units of two 4/20 in series, a divider in 32nds, a filtered gate line with its junction leakage balanced, power-up clamp and filter bypass; drawn |
 | mascal_bias | xschem/mascal_bias.sch | cascoded beta multiplier on an n+ diffusion resistor, whose temperature coefficient cancels most of the multiplier's, with a start-up that turns itself off, four outputs; the trim DACs' outputs from eight units each for a quarter of the flicker |
 | mascal_latch | xschem/mascal_latch.sch | StrongARM latch (input pair 24/0.75) with kickback dummies, NOR SR latch, output buffer; its bench finds each sample's trip point |
@@ -66,31 +66,31 @@ The op-amp and the trim DAC are drawn, and every bench simulates their extracted
 drawn and are simulated from their schematics, with junction areas and the wire-load estimates
 between blocks in mascal_core. Every figure below is on the extracted op-amp and DAC with the
 other blocks on the schematic. Each comes from the `signoff run signoff/mascal.toml` that
-`.ci/run` made on a clean clone of commit 4b165f6 (26 December 2026, empty HOME, 8 cores:
-1,649 s of wall time, exit 0, SIGNOFF PASS for the channel with 27 of 27 rows and for the drawn
+`.ci/run` made on a clean clone of commit 5cec63d (27 December 2026, empty HOME, 8 cores:
+2,735 s of wall time, exit 0, SIGNOFF PASS for the channel with 29 of 29 rows and for the drawn
 core, all four planted faults of the channel and the core's layout fault caught). The mismatch
 rows take the worst of the 8 fixed seeds (the latch rows: sigma of 30). The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 125 C, passives high)
 and ff_hot (1.98 V, 125 C, passives low). Schematic figures beside them are in the datasheet
-(doc/datasheet.md, written by `make datasheet` from that run and from `make schematic-runs` in
-the same clone, and from the `make model` records of a clean clone of commit 74d45e0, whose
-circuits are the same).
+(doc/datasheet.md, written by `make datasheet` from that run and from the `make schematic-runs`
+and `make model` records of another clean clone of the same commit).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
 | function: gain of the calibrated channel, 1 kHz transient | 25.6-26.4 dB | 26.018 | 26.017 | 26.012 | 26.016 | tran |
-| gain, 10 Hz to 10 kHz | 25.6-26.4 dB | 25.993-26.018 | 25.986-26.018 | 25.982-26.017 | 25.996-26.016 | ac |
-| noise at 10 kHz, worst of trim words 256, 0 and 511 | ≤ 20 nV/rtHz | 13.09 | 12.03 | 15.51 | 14.73 | noise |
-| offset after calibration at the DONE edge, worst of 8 seeds | ≤ 250 uV | 48.1 | 49.0 | 43.8 | 54.7 | cal |
-| offset in the settled state, worst of 8 seeds (project row offset_settled) | ≤ 250 uV | 47.9 | 48.6 | 43.1 | 54.6 | cal |
+| gain, 10 Hz to 10 kHz | 25.6-26.4 dB | 25.993-26.018 | 25.986-26.018 | 25.983-26.017 | 25.996-26.016 | ac |
+| noise at 10 kHz, both trim words equal (256, 0 or 511) | ≤ 20 nV/rtHz | 13.09 | 12.03 | 15.51 | 14.73 | noise |
+| offset after calibration at the DONE edge, worst of 8 seeds | ≤ 250 uV | 61.9 | 63.4 | 62.2 | 73.6 | cal |
+| offset in the settled state, worst of 8 seeds (project row offset_settled) | ≤ 250 uV | 61.1 | 63.1 | 60.3 | 73.5 | cal |
 | calibration cycles, worst of 8 seeds | ≤ 100 | 74.5 | 74.5 | 74.5 | 74.5 | cal |
-| phase margin of A1 in its loop | ≥ 55° | 88.6 | 82.0 | 70.3 | 67.7 | stab |
-| phase margin of A2 in its loop | ≥ 55° | 92.9 | 93.5 | 93.7 | 90.8 | stab |
-| bias settling, worse of the 1 us and 100 us ramps | ≤ 20 us | 12.24 | 12.36 | 12.75 | 12.19 | startup |
-| CMRR at 1 kHz with each seed's trim words, worst of 8 seeds (the specification at tt; project row cmrr_corners at all four) | ≥ 60 dB | 66.1 | 65.3 | 64.9 | 65.4 | cmrr |
-| CMRR with the trim words at opposite ends, worst of 8 seeds (project row cmrr_trim_ends) | ≥ 60 dB | 64.7 | 63.3 | 63.6 | 64.1 | cmrr |
+| phase margin of A1 in its loop | ≥ 55° | 88.8 | 91.6 | 84.0 | 68.1 | stab |
+| phase margin of A2 in its loop | ≥ 55° | 92.0 | 93.3 | 92.8 | 90.7 | stab |
+| phase margin of A1, A2 at 1.62 V and -40 C on the fast corner (ff, low passives; project rows pm_a1_low_cold, pm_a2_low_cold), in the ff_hot column | ≥ 55° | | | | 74.8, 91.4 | stab |
+| bias settling, worse of the 1 us and 100 us ramps | ≤ 20 us | 12.21 | 12.30 | 12.72 | 12.18 | startup |
+| CMRR at 1 kHz with each seed's trim words, worst of 8 seeds (the specification at tt; project row cmrr_corners at all four) | ≥ 60 dB | 66.5 | 65.7 | 65.5 | 66.2 | cmrr |
+| CMRR with the trim words at opposite ends, worst of 8 seeds (project row cmrr_trim_ends) | ≥ 60 dB | 65.0 | 63.5 | 63.9 | 65.1 | cmrr |
 | supply current after calibration | ≤ 0.7 mA | 0.579 | | | | tran |
-| model against transistors, gain at 1 kHz | ≤ 0.15 dB | 0.0003 | 0.0003 | 0.0000 | 0.0012 | model |
+| model against transistors, gain at 1 kHz | ≤ 0.15 dB | 0.0004 | 0.0003 | 0.0005 | 0.0012 | model |
 | logic bench failures | 0 | 0 | | | | logic |
 | logic outputs unknown after reset | 0 bits | 0 | | | | logic |
 | logic flow: routing, DRC, antenna, slew, capacitance, fanout violations | 0 | 0 | | | | flow |
@@ -98,11 +98,11 @@ circuits are the same).
 | logic slack at the fast corner, both RC corners, 5 % derate | ≥ 0 ns | 0.242 | | | | flow |
 | noise at 10 Hz, worst trim word (stretch) | ≤ 150 nV/rtHz | 133.5 | 132.7 | 136.7 | 141.2 | noise |
 | THD at 1 Vpp out (stretch) | ≤ -70 dBc | -88.7 | | | | tran |
-| the settled circuit's offset before trim against the transient's (project row offset_settled_draw) | ≤ 50 uV | 5.9 | 10.8 | 16.5 | 1.8 | cal |
+| the settled circuit's offset before trim against the transient's (project row offset_settled_draw) | ≤ 50 uV | 3.5 | 9.1 | 9.8 | 1.0 | cal |
 | bias outputs against their design currents, worst (project row) | ≤ 25 % | 3.46 | 9.78 | 11.54 | 12.91 | startup |
-| the model's own gain at 1 kHz (project row, T4) | 25.6-26.4 dB | 26.018 | 26.018 | 26.016 | 26.017 | model |
-| trimmed offset at the nominal sample, model against transistors (project row, T5) | ≤ 20 uV | 0.003 | 0.003 | 0.001 | 0.001 | model |
-| THD at 1 Vpp and 1 kHz, model against transistors (project row model_thd, V2) | ≤ 3 dB | 0 | 0.436 | 0.348 | 0 | model |
+| the model's own gain at 1 kHz (project row, T4) | 25.6-26.4 dB | 26.018 | 26.018 | 26.017 | 26.017 | model |
+| trimmed offset at the nominal sample, model against transistors (project row, T5) | ≤ 20 uV | 0.003 | 0.003 | 0.000 | 0.001 | model |
+| THD at 1 Vpp and 1 kHz, model against transistors (project row model_thd, V2) | ≤ 3 dB | 0 | 0.433 | 0.342 | 0 | model |
 | latch offset sigma, 30 seeds, at the common mode 1.03 V / 1.45 V (project rows) | ≤ 3 mV | 1.34 / 1.94 | | | | latch (schematic) |
 
 Printed beside the rows, and held by none:
@@ -113,7 +113,7 @@ Printed beside the rows, and held by none:
 | output swing within -70 dBc of THD, Vpp (its range, V) | 1.31 (0.24-1.56) | 1.04 (0.38-1.42) | 0.78 (0.51-1.29) | 1.49 (0.15-1.64) | tran |
 | A2's output PMOS V_SD − V_SD,sat at the 1 Vpp peak, mV | +75 | -39 | -224 | +155 | tran |
 | supply current after calibration, mA | 0.579 | 0.529 | 0.647 | 0.664 | tran |
-| offset's move from the DONE edge to the settled state, 8 seeds, uV | -0.08 to 1.25 | -0.29 to 0.67 | -0.44 to 2.55 | -0.15 to 1.79 | cal |
+| offset's move from the DONE edge to the settled state, 8 seeds, uV | 0.08 to 2.33 | -0.29 to 0.90 | 0.22 to 4.27 | -0.15 to 1.30 | cal |
 | THD at 1 Vpp, 1 kHz: the model / the core on transistors, dBc | -89.6 / -88.9 | -73.7 / -73.3 | -58.9 / -58.5 | -93.1 / -91.7 | model |
 | trimmed offset at the nominal sample: the model / the transistors, uV (words 255 and 255) | -13.93 / -13.92 | -14.94 / -14.94 | -17.56 / -17.56 | -24.07 / -24.07 | model |
 
@@ -141,7 +141,7 @@ at two of the crossings.
 ![Op-amp layout](doc/mascal_opamp_layout.png)
 
 *The op-amp, 345.2 x 564.5 um (194,880 um²), rendered by `make datasheet` from the GDS that the
-drawn core's sign-off run judged in the clean-clone run of commit 4b165f6: wells, diffusion,
+drawn core's sign-off run judged in the clean-clone run of commit 5cec63d: wells, diffusion,
 poly, local interconnect and metals 1-3.* The left column holds, from the top, the bias branch
 (PMOS ratios in 2.5 um fingers and the PMOS cascode diode as four of the mirror's 8/3 low-Vt
 fingers in series, the NMOS lines in the cascodes' and sinks' 10 um fingers, the cascode-gate
@@ -191,9 +191,9 @@ bottom plate over its area, at the technology file's own rate, which Magic count
 device's nodes beside the device itself (2.37 pF on Cc, about 4 % of it); and it leaves out
 pairs under 1 fF, which cut the channel's cal run by about a fifth.
 
-| cell (`make extracted`, circuits of commit 4b165f6) | schematic devices | Magic's netlist | merged netlist | wiring capacitance |
+| cell (`make extracted`, circuits of commit 5cec63d) | schematic devices | Magic's netlist | merged netlist | wiring capacitance |
 |---|---|---|---|---|
-| mascal_opamp | 132 (80 MOS, 16 MIM, 36 resistors) | 171 device and cell lines | 147 (95 MOS with the 8 dummies, 16 MIM, 36 resistors) | 5,413 fF in 154 pairs (2,372 fF of MIM plate overlap out, 23.5 fF under the floor) |
+| mascal_opamp | 132 (80 MOS, 16 MIM, 36 resistors) | 171 device and cell lines | 147 (95 MOS with the 8 dummies, 16 MIM, 36 resistors) | 5,412 fF in 155 pairs (2,372 fF of MIM plate overlap out, 22.6 fF under the floor) |
 | mascal_trimdac | 95 MOS | 125 device and cell lines | 101 (two dummies) | 2,716 fF in 150 pairs (91.3 fF under the floor) |
 
 The drawn core has its own configuration, `signoff/mascal_core.toml` (kind analog, tt, ss_cold

@@ -508,14 +508,23 @@ last digit (transistor offset -14.025 uV, words 255 and 255, gain 26.018 dB) in 
 against 162 s, and `cmrr --corner tt --samples 8` the same 66.256-67.138 dB.
 
 **tran past 30 minutes.** `.ci/run` on a clean clone of commit 3499e08 (the CAL switch of
-low-Vt halves) ended after 2,663 s with tran at tt, ss_cold and ff_hot stopped at sign-off's
-30-minute time-out, and the rows function_tt, function and idd without a value; every other
-row was met. The same 1.12 ms at tt run alone, side by side with the op-amp before the change:
+low-Vt halves) ended after 2,663 s with tran stopped at sign-off's 30-minute time-out at every corner (at
+ss_hot in its output-swing tones), and the rows function_tt, function and idd without a value;
+every other row was met. The same 1.12 ms at tt, two runs side by side with nothing else, the
+op-amp before the change in the second:
 1,344 s and 73,952 time points, against 1,431 s and 73,946 points, so the circuit did not slow
 the run; the machine did (the whole bench took 986-1,047 s a corner in the CI run of 4b165f6).
 About 40,000 of the points are the 2,000 clock edges after calibration, about 20 points each,
 and the rest the 50 ns longest step between them. Fix: the tran bench may take 60 minutes
-(`minutes = 60`).
+(`minutes = 60`); in the clean-clone CI run of 5cec63d it took 1,776 to 1,895 s a corner.
+
+**nice did not keep background runs out of CI's way.** A second `.ci/run`, on a clean clone
+of 5cec63d with tran allowed 60 minutes, was started beside `make schematic-runs` and `make
+model` at `nice -n 19`, each started with setsid. The kernel groups each session's processes
+(autogroup, /proc/sys/kernel/sched_autogroup_enabled = 1) and shares the CPU between groups
+before nice counts, so the three sessions took about a third each: tran had 25 CPU minutes in
+48 minutes of wall time and again stopped at its time-out. Fix: no background run beside CI;
+a session's whole group is lowered with `echo 19 > /proc/PID/autogroup`, not with nice.
 
 **A longer step is slower.** tran's longest step raised from 50 ns to 100 ns (`tran --corner
 tt`, extracted): 64,986 time points against 73,954, but 1,101 CPU seconds against 822 alone

@@ -2,7 +2,9 @@
 
 The plan was reviewed before any circuit existed (findings R1 to R7), again by reading it
 against the specification (cases S1 to S3), a third time for closing the corners and
-drawing the core (T1 to T8), and the signed-off channel a fourth time (V1 to V11). The findings and fixes are kept in the design review document
+drawing the core (T1 to T8), and the signed-off channel a fourth time (V1 to V11); W1 was
+found after sign-off, at a corner of the specification's ranges that no signed-off corner
+held. The findings and fixes are kept in the design review document
 (Design review of the plan). This table gives, for each finding, the run that shows it
 handled in the circuit and its result, or why it is still open.
 
@@ -75,6 +77,24 @@ sim signoff/mascal.toml BENCH --corner CORNER -j 1` on the circuits of that comm
 | V10 | CI run: `cmrr` at every corner over 8 seeds (rows cmrr_corners, cmrr_trim_ends) | With each seed's words 66.1, 65.3, 64.9, 65.4 dB at worst; with the words at opposite ends 64.7, 63.3, 63.6, 64.1 dB (limit 60) | handled |
 | V11 | `make extracted`; CI run: `stab` | Magic counted metal 4's overlap onto metal 3 over each MIM unit beside the device: 2,372 fF (148 fF a unit) between OUT and Cc's top plate, about 4 % of Cc. tools/pex_netlist.py now takes each MIM device's plate overlap out at the technology file's rate and fails if the metal does not cover it; 159 fF of fringe stays. pm_a1 82.0° at ss_cold and 67.7° at ff_hot (83.0 and 70.6 before, with V7's change beside it); pm_a2 93.5 and 90.8° | handled |
 
+## Finding after sign-off
+
+W1 (Design review of the plan, W1): fast transistors at 1.62 V and -40 C with low passives,
+a corner of the specification's ranges that no signed-off corner or crossing held. Runs by
+hand with `signoff sim signoff/mascal.toml stab -j 5` (every row's corners, the new rows'
+among them) on the circuits of c537568 (before) and a68ae49 (after), extracted unless
+marked; the CI run is `.ci/run` on a clean clone of commit 5cec63d.
+
+| id | run | result | status |
+|---|---|---|---|
+| W1 | `stab` at the rows' corners, extracted and `--schematic`; `stab --corner ff_hot --at vdd=1.62 --at temp=-40 --samples 3`; `opamp_loop` in the drawn core's configuration; CI run: rows pm_a1_low_cold and pm_a2_low_cold | Before: A1 49.6° at 9.32 MHz extracted, 39.8° at 12.2 MHz on the schematic, at the new corner, with the CAL switch at 0.43 mS there (PA 0.87 V). After, both halves low-Vt: A1 74.8° at 2.67 MHz extracted and 78.8° on the schematic there, 70.0-77.3° over three fixed-seed mismatch samples; pm_a1 88.8, 91.6, 84.0, 68.1° extracted at tt, ss_cold, ss_hot, ff_hot (88.6, 82.0, 70.3, 67.7 before) and 95.1, 93.5, 86.3, 72.6° on the schematic; pm_a2 90.7-93.3°, 91.4° at the new corner. The op-amp's loop bench (ideal 10 uA reference) A1 88.5, 82.7, 60.9° at tt, ss_cold, ff_hot (88.6, 74.3, 60.2 before). Crossings under Crossings. CI run: pm_a1_low_cold 74.8° and pm_a2_low_cold 91.4° at ff, 1.62 V, -40 C; pm_a1 88.8, 91.6, 84.0, 68.1° and pm_a2 92.0, 93.3, 92.8, 90.7° at tt, ss_cold, ss_hot, ff_hot; every other row met as before, its values under Time of the runs | handled |
+
+With the switch's devices on the kit's low-Vt models, the 8 fixed seeds draw other mismatch
+samples of the channel: the offset before trim at tt moved by 27-239 uV a seed (`cal --corner
+tt --samples 8` on the circuits of c537568 against the CI run), although the switch carries no
+DC current in normal mode, and the trim words moved with it. The offset rows read that new
+set of draws.
+
 ## Figures before and after the corner work
 
 Before: the landing before this stage, on the schematic (first cut of the core). After: the
@@ -129,8 +149,6 @@ circuits of commit 4b165f6, `-j 1`, extracted:
 
 | figure | ff_low_hot | ff_high_cold | ss_passives_low | ff_passives_high | bench |
 |---|---|---|---|---|---|
-| A1's phase margin (limit 55°) | 69.4 | 79.6 | 85.0 | 87.7 | stab |
-| A2's phase margin (limit 55°) | 91.0 | 91.9 | 92.3 | 91.9 | stab |
 | noise at 10 kHz, worst trim word (limit 20 nV/rtHz) | 14.82 | 11.54 | 10.85 | 16.52 | noise |
 | noise at 10 Hz, worst trim word (stretch, 150 nV/rtHz) | 141.2 | 135.8 | 129.5 | 146.6 | noise |
 | trim step, uV; range, ±mV | 8.25; 2.50 | 7.85; 2.04 | 7.35; 2.06 | 7.9; 2.48 | dac |
@@ -147,6 +165,16 @@ outside it (pending list). Over A1's first-stage gain (2,430 to 5,780 at the fou
 the model bench's sweeps in the CI run) 28.5 mV is 5 to 12 uV of systematic offset in normal
 mode; the offset rows hold at every corner. The input pair
 now keeps 57 mV at ff_passives_high.
+
+The phase margins at the crossings with the CAL switch of low-Vt halves (W1), on the circuits
+of commit a68ae49, `signoff sim benches/crossings.toml stab --corner ff_low_hot,ff_high_cold,ss_passives_low,ff_passives_high -j 4`,
+extracted, with the schematic's beside them (`--schematic`):
+
+| figure | ff_low_hot | ff_high_cold | ss_passives_low | ff_passives_high | bench |
+|---|---|---|---|---|---|
+| A1's phase margin, extracted (schematic), limit 55° | 68.4 (72.9) | 75.0 (79.0) | 86.4 (92.5) | 88.2 (93.1) | stab |
+| A1's crossover, MHz, extracted | 2.51 | 2.72 | 5.15 | 1.93 | stab |
+| A2's phase margin, extracted (schematic), limit 55° | 90.8 (91.1) | 91.4 (91.7) | 92.1 (92.5) | 91.9 (92.2) | stab |
 
 ## Time of the runs
 
@@ -200,6 +228,23 @@ channel's 27 rows in 1,258 s and its four faults in 318 s, the drawn core's chec
 tran took 986 to 1,047 s a corner (the channel's transient and, after it, the settled core's
 twelve 1 kHz tones, about 75 s), one cal seed about 124 s with its settled operating point, the
 model bench 103 to 111 s a corner.
+
+With the CAL switch of low-Vt halves and the two rows at ff, 1.62 V, -40 C (W1), `.ci/run` on a
+clean clone of commit 3499e08 with an empty HOME ended after 2,663 s with exit 1: tran stopped at sign-off's 30-minute time-out at every
+corner (at ss_hot in its output-swing tones), and every other row was met. Run two at a time
+with nothing else, tran's main transient at tt took 1,344 s with the new op-amp and 1,431 s with the old one
+(73,952 and 73,946 time points), against about 950 s in the run of 4b165f6: the machine was
+slower that day. The tran bench now has 60 minutes (Design failures, Time of the CI run). A
+second run, at 5cec63d, shared the machine with `make schematic-runs` and `make model` in
+sessions of their own, and its tran again reached the time-out (Design failures, nice did not
+keep background runs out of CI's way); it was stopped. The third, at 5cec63d with no other run beside it for its first 20
+minutes and then `make schematic-runs` for cal at the lowest group priority (autogroup nice 19), took 2,735 s (45.6
+minutes) and ended with exit 0 and SIGNOFF PASS for both configurations: the channel's 29 rows
+in 2,137 s, its four faults in 489 s, pytest 222 passed. tran took 1,776 to 1,895 s a corner,
+over the former 30 minutes at three of the four.
+The figures equal those of the run of 3499e08 wherever that run gave one; against 4b165f6 the
+offsets differ by seed (the mismatch draws changed, Finding after sign-off) and the phase
+margins as W1 gives them.
 
 ## Notes on the findings
 
