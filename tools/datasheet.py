@@ -366,8 +366,9 @@ def split_place(place):
 
 def moved_text(moved):
     """Moved conditions in words: {'vdd': [1.62], 'temp': [-40]} is '1.62 V, -40 C'."""
+    known = list(MOVED_UNITS)
     words = []
-    for name in sorted(moved, key=lambda name: (name not in MOVED_UNITS, list(MOVED_UNITS).index(name) if name in MOVED_UNITS else 0, name)):
+    for name in sorted(moved, key=lambda name: (known.index(name) if name in known else len(known), name)):
         values = " and ".join(f"{float(value):g}" for value in moved[name])
         words.append(f"{values} {MOVED_UNITS[name]}" if name in MOVED_UNITS else f"{name} {values}")
     return ", ".join(words)
